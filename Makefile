@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# Makefile  build targets of the phase rotator
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SP := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELLS_V  := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+YOSYS    ?= yosys
+TCLSH    ?= tclsh
+IVERILOG ?= iverilog
+
+LOGIC    := build/logic
+
+.DELETE_ON_ERROR:
+.PHONY: all logic pattern test rotate sweep signoff clean clean-logic
+
+CONFIG   := signoff/rotator.toml
+
+all: logic pattern
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+logic: $(LOGIC)/rotator_logic.v $(LOGIC)/rotator_drivers.v \
+       $(LOGIC)/rotator_logic.spice $(LOGIC)/rotator_drivers.spice \
+       $(LOGIC)/rotator_logic.vvp
+
+# The clock stop NAND must be the only cell on code_clk, so the synthesis
+# fails if anything else lands on that pin.
+LOGIC_SYNTH = \
+	read_liberty -lib $(LIBERTY); \
+	read_slang rtl/rotator_logic.sv; \
+	hierarchy -check -top rotator_logic; \
+	synth -top rotator_logic -flatten; \
+	dfflibmap -liberty $(LIBERTY); \
+	opt_clean; \
+	abc -liberty $(LIBERTY); \
+	opt_clean; \
+	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	opt_clean -purge; \
+	select -assert-count 1 w:code_clk %co1 c:* %i; \
+	select -assert-count 1 w:code_clk %co1 t:sg13g2_nand2_1 %i; \
+	check -assert; \
+	tee -o $(LOGIC)/rotator_logic.stat stat -liberty $(LIBERTY); \
+	write_verilog -noattr $(LOGIC)/rotator_logic.v
+
+DRIVERS_READ = \
+	read_liberty -lib $(LIBERTY); \
+	read_slang rtl/rotator_drivers.sv; \
+	hierarchy -check -top rotator_drivers; \
+	check -assert; \
+	write_verilog -noattr $(LOGIC)/rotator_drivers.v
+
+$(LOGIC):
+	mkdir -p $@
+
+$(LOGIC)/rotator_logic.v: rtl/rotator_logic.sv | $(LOGIC)
+	$(YOSYS) -q -l $(LOGIC)/rotator_logic.yosys.log -p '$(LOGIC_SYNTH)'
+
+$(LOGIC)/rotator_drivers.v: rtl/rotator_drivers.sv | $(LOGIC)
+	$(YOSYS) -q -l $(LOGIC)/rotator_drivers.yosys.log -p '$(DRIVERS_READ)'
+
+$(LOGIC)/%.spice: $(LOGIC)/%.v tools/netlist_to_spice.tcl
+	$(TCLSH) tools/netlist_to_spice.tcl $< $(CELLS_SP) $(LIBERTY) $@
+
+$(LOGIC)/rotator_logic.vvp: rtl/rotator_logic_cosim.v $(LOGIC)/rotator_logic.v
+	$(IVERILOG) -g2012 -s rotator_logic_cosim -o $@ $^ $(CELLS_V) 2> $(LOGIC)/rotator_logic.iverilog.log \
+	    || { cat $(LOGIC)/rotator_logic.iverilog.log; exit 1; }
+
+clean-logic:
+	rm -rf $(LOGIC)
+
+# ----------------------------------------------------------------------------
+# Bench inputs
+# ----------------------------------------------------------------------------
+
+pattern: build/bench/sweep_pattern.spice
+
+build/bench/sweep_pattern.spice: rtl/rotator_logic.sv tools/sweep_pattern.tcl
+	$(TCLSH) tools/sweep_pattern.tcl rtl/rotator_logic.sv $@
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+
+test:
+	$(TCLSH) tests/test_phase.tcl
+
+# The main job: the rotate bench at the typical corner, phase of every code.
+rotate: all
+	signoff sim $(CONFIG) rotate --corner typ --samples 0
+
+sweep: all
+	signoff sim $(CONFIG) sweep --corner typ --samples 0
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean: clean-logic
+	rm -rf build

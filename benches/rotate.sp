@@ -1,0 +1,68 @@
+rotate: whole macro, power-down release, then a code ramp at 625 MHz
+* ----------------------------------------------------------------------------
+* rotate.sp  code ramp through the logic, phase of every code
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include ../spice/rotator.spice
+.include ../spice/rotator_logic_cosim.spice
+.include ../build/logic/rotator_drivers.spice
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vdd     = 1.2
+.param settle  = 0.6n
+.csparam first  = {first}
+.csparam step   = {tcode}
+.csparam settle = {settle}
+.csparam stop   = {stop}
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0  {vdd}
+vbench vbench 0  {vdd}
+
+.include clocks.spice
+
+.include ramp.spice
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut   vdd 0 pd clk_i_p clk_i_n clk_q_p clk_q_n out_p out_n
++      code0 code1 code2 code3 code4 code_clk rotator
+cloadp out_p  0  50f
+cloadn out_n  0  50f
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+.tran 10p {stop} 0 10p
+
+* ----------------------------------------------------------------------------
+* Save
+* ----------------------------------------------------------------------------
+.save v(clk_i_p) v(clk_i_n) v(out_p) v(out_n) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran macro_avg avg i(vdd) from=$&first to=$&stop
+let macro_current_ma = -1000 * macro_avg
+print macro_current_ma
+let ref = v(clk_i_p) - v(clk_i_n)
+let out = v(out_p) - v(out_n)
+wrdata rotate.txt ref out
+echo "--start $&first --step $&step --settle $&settle" > rotate.window
+.endc
+.end

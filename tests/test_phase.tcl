@@ -1,0 +1,387 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_phase.tcl  known answers and failures of tools/phase.tcl
+# ----------------------------------------------------------------------------
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set tool   [file join $root tools phase.tcl]
+set cases  [file join $root tests cases]
+set tclsh  [info nameofexecutable]
+set passed 0
+set failed 0
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
+# Runs the tool and returns {exit_code stdout stderr}.
+proc run_tool {args} {
+    global tool tclsh
+    lassign [chan pipe] out_reader out_writer
+    lassign [chan pipe] err_reader err_writer
+    set status [catch {exec $tclsh $tool {*}$args >@ $out_writer 2>@ $err_writer} message options]
+    close $out_writer
+    close $err_writer
+    set output [read $out_reader]
+    set errors [read $err_reader]
+    close $out_reader
+    close $err_reader
+    set code 0
+    if {$status} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            error "cannot run $tool: $message"
+        }
+        set code [lindex $error_code 2]
+    }
+    return [list $code $output $errors]
+}
+
+# Runs the tool where it must succeed and returns its figures as a dict.
+proc figures {args} {
+    lassign [run_tool {*}$args] code output errors
+    if {$code != 0} {
+        error "exit $code: [string trim $errors]"
+    }
+    set result [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed line '$line'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc wrap {degrees} {
+    return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
+}
+
+proc expect_near {result name expected tolerance} {
+    global problems
+    if {![dict exists $result $name]} {
+        lappend problems "$name missing"
+    } elseif {abs([dict get $result $name] - $expected) > $tolerance} {
+        lappend problems "$name = [dict get $result $name], expected $expected"
+    }
+}
+
+proc expect_phase {result name expected tolerance} {
+    global problems
+    if {![dict exists $result $name]} {
+        lappend problems "$name missing"
+    } elseif {abs([wrap [expr {[dict get $result $name] - $expected}]]) > $tolerance} {
+        lappend problems "$name = [dict get $result $name] deg, expected $expected"
+    }
+}
+
+proc expect_equal {result name expected} {
+    global problems
+    if {![dict exists $result $name]} {
+        lappend problems "$name missing"
+    } elseif {[dict get $result $name] != $expected} {
+        lappend problems "$name = [dict get $result $name], expected $expected"
+    }
+}
+
+# Runs the tool where it must fail: non-zero exit, no figure, and a
+# message that matches the pattern.
+proc expect_failure {pattern args} {
+    global problems
+    lassign [run_tool {*}$args] code output errors
+    if {$code == 0} {
+        lappend problems "exit 0, expected a failure"
+    }
+    if {[string trim $output] ne ""} {
+        lappend problems "printed figures: [string trim $output]"
+    }
+    if {![regexp -nocase -- $pattern $errors]} {
+        lappend problems "message '[string trim $errors]' does not match '$pattern'"
+    }
+}
+
+# A case passes when its body runs through without a problem; an error in
+# the body is a failure, never a skip.
+proc case {name body} {
+    global problems passed failed
+    set problems {}
+    if {[catch {uplevel #0 $body} message]} {
+        lappend problems "error: $message"
+    }
+    if {[llength $problems]} {
+        incr failed
+        puts "FAIL $name: [join $problems {; }]"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Known answer, 32 codes
+# ----------------------------------------------------------------------------
+
+set sweep  {--start 0.25e-9 --step 0.6e-9 --settle 0.1e-9}
+set known  [file join $cases codes_known.txt]
+set faults [file join $cases codes_faults.txt]
+set order  [file join $cases codes_order.txt]
+set rotate [file join $cases rotate_excursion.txt]
+set wake   [file join $cases wake_known.txt]
+
+# error of each code in LSB, as made by make_cases.tcl
+set known_errors [lrepeat 32 0.3]
+for {set k 0} {$k < 8} {incr k} {
+    lset known_errors $k 0.0
+}
+lset known_errors 8 0.4
+
+case known_phases {
+    set result [figures codes $known --ref ref --out out --sum sum {*}$sweep]
+    for {set k 0} {$k < 32} {incr k} {
+        expect_phase $result phase_code$k [expr {11.25 * ($k + [lindex $known_errors $k])}] 0.01
+    }
+}
+
+case known_linearity {
+    set result [figures codes $known --ref ref --out out --sum sum {*}$sweep]
+    expect_near  $result dnl_lsb             0.4 0.01
+    expect_near  $result inl_lsb             0.4 0.01
+    expect_equal $result dnl_worst_step      7
+    expect_equal $result inl_worst_code      8
+    expect_equal $result codes_in_place      32
+    expect_near  $result worst_excursion_lsb 0.0 0.01
+}
+
+case known_amplitudes {
+    set result [figures codes $known --ref ref --out out --sum sum {*}$sweep]
+    for {set k 0} {$k < 32} {incr k} {
+        expect_near $result amplitude_code$k [expr {$k == 20 ? 0.36 : 0.4}] 0.0004
+    }
+    expect_near $result amplitude_spread_db [expr {20.0 * log10(1.0 / 0.9)}] 0.01
+}
+
+case known_without_sum {
+    set result [figures codes $known --ref ref --out out {*}$sweep]
+    if {[llength [dict filter $result key amplitude*]]} {
+        lappend problems "amplitude figures printed without --sum"
+    }
+    expect_near $result dnl_lsb 0.4 0.01
+}
+
+# ----------------------------------------------------------------------------
+# Planted errors, 32 codes
+# ----------------------------------------------------------------------------
+
+case swapped_quadrant {
+    set result [figures codes $faults --ref ref --out out_quadrant {*}$sweep]
+    expect_near  $result dnl_lsb        16.0 0.01
+    expect_equal $result dnl_worst_step 15
+    expect_near  $result inl_lsb        8.0 0.01
+    expect_equal $result codes_in_place 16
+}
+
+# An inverted output moves every code by 180 deg alike, so only the phase
+# against the I input shows it.
+case inverted_output {
+    set result [figures codes $faults --ref ref --out out_inverted {*}$sweep]
+    for {set k 0} {$k < 32} {incr k} {
+        expect_phase $result phase_code$k [expr {180.0 + 11.25 * $k}] 0.1
+    }
+    expect_near  $result dnl_lsb        0.0 0.01
+    expect_equal $result codes_in_place 32
+}
+
+case backward_rotation {
+    set result [figures codes $faults --ref ref --out out_reversed {*}$sweep]
+    expect_near  $result dnl_lsb        2.0 0.01
+    expect_near  $result inl_lsb        16.0 0.01
+    expect_equal $result codes_in_place 2
+    expect_phase $result phase_code1    348.75 0.1
+}
+
+case doubled_step {
+    set result [figures codes $faults --ref ref --out out_doubled {*}$sweep]
+    expect_near  $result dnl_lsb        1.0 0.01
+    expect_near  $result inl_lsb        16.0 0.01
+    expect_equal $result codes_in_place 3
+}
+
+# ----------------------------------------------------------------------------
+# Worst first and worst last, 8 codes
+# ----------------------------------------------------------------------------
+
+set spread_order [expr {20.0 * log10(0.44 / 0.32)}]
+
+case worst_first {
+    set result [figures codes $order --ref ref --out out_first --sum sum_first --codes 8 {*}$sweep]
+    expect_near  $result dnl_lsb             0.45 0.01
+    expect_equal $result dnl_worst_step      0
+    expect_near  $result inl_lsb             0.45 0.01
+    expect_equal $result inl_worst_code      1
+    expect_near  $result amplitude_code0     0.44 0.0004
+    expect_near  $result amplitude_code7     0.32 0.0004
+    expect_near  $result amplitude_spread_db $spread_order 0.01
+}
+
+case worst_last {
+    set result [figures codes $order --ref ref --out out_last --sum sum_last --codes 8 {*}$sweep]
+    expect_near  $result dnl_lsb             0.45 0.01
+    expect_equal $result dnl_worst_step      7
+    expect_near  $result inl_lsb             0.45 0.01
+    expect_equal $result inl_worst_code      7
+    expect_near  $result amplitude_code0     0.32 0.0004
+    expect_near  $result amplitude_code7     0.44 0.0004
+    expect_near  $result amplitude_spread_db $spread_order 0.01
+}
+
+# ----------------------------------------------------------------------------
+# Excursions between codes, 8 codes
+# ----------------------------------------------------------------------------
+
+set steps {--codes 8 --start 0.25e-9 --step 1e-9 --settle 0.4e-9}
+
+case excursion_worst_first {
+    set result [figures codes $rotate --ref clk_i --out out_first {*}$steps]
+    expect_near  $result worst_excursion_lsb 0.6 0.01
+    expect_equal $result codes_in_place      8
+}
+
+case excursion_worst_last {
+    set result [figures codes $rotate --ref clk_i --out out_last {*}$steps]
+    expect_near $result worst_excursion_lsb 0.6 0.01
+}
+
+case excursion_under {
+    set result [figures codes $rotate --ref clk_i --out out_under {*}$steps]
+    expect_near $result worst_excursion_lsb 0.3 0.01
+    expect_near $result dnl_lsb             0.0 0.01
+}
+
+# ----------------------------------------------------------------------------
+# Wake
+# ----------------------------------------------------------------------------
+
+# Out settles to 45 deg from 60 deg above with 1.5 ns, sum rises to 0.4 V
+# from half with 2 ns. The measured period starts 3.65 ns after release.
+set release {--release 1e-9 --at 4e-9 --settled 7e-9 8e-9}
+
+case wake_known {
+    set result [figures wake $wake --ref ref --out out --sum sum {*}$release]
+    expect_near $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 11.25}] 0.01
+    expect_near $result amplitude_ratio [expr {1.0 - 0.5 * exp(-3.65 / 2.0)}] 0.001
+}
+
+case wake_lsb_from_codes {
+    set result [figures wake $wake --ref ref --out out --codes 16 {*}$release]
+    expect_near $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 22.5}] 0.01
+    if {[dict exists $result amplitude_ratio]} {
+        lappend problems "amplitude_ratio printed without --sum"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+case missing_file {
+    expect_failure {no such file.*no_such_file} \
+        codes [file join $cases no_such_file.txt] --ref ref --out out {*}$sweep
+}
+
+case missing_column {
+    expect_failure {no column 'out_p'} codes $known --ref ref --out out_p {*}$sweep
+}
+
+case garbled_number {
+    expect_failure {line 101: '0.1x7' is not a number} \
+        codes [file join $cases garbled_number.txt] --ref ref --out out {*}$sweep
+}
+
+case short_row {
+    expect_failure {line 101: 3 fields where the header has 4} \
+        codes [file join $cases short_row.txt] --ref ref --out out {*}$sweep
+}
+
+case nan_value {
+    expect_failure {line 101: 'nan' is not a number} \
+        codes [file join $cases nan_value.txt] --ref ref --out out {*}$sweep
+}
+
+case window_past_data {
+    expect_failure {code 31 window .* outside the data} \
+        codes $known --ref ref --out out --start 0.45e-9 --step 0.6e-9 --settle 0.1e-9
+}
+
+case too_few_periods {
+    expect_failure {code 0 window .* holds 1 whole ref periods, needs 2} \
+        codes $known --ref ref --out out --start 0.25e-9 --step 0.35e-9 --settle 0.1e-9
+}
+
+case dead_output {
+    expect_failure {code 0 window has 0 rising crossings of out} \
+        codes $rotate --ref clk_i --out out_dead {*}$steps
+}
+
+case settled_past_data {
+    expect_failure {settled window .* outside the data} \
+        wake $wake --ref ref --out out --release 1e-9 --at 4e-9 --settled 7e-9 9e-9
+}
+
+case bad_option {
+    expect_failure {unknown option '--stat'.*usage:} \
+        codes $known --ref ref --out out --stat 0.25e-9 --step 0.6e-9 --settle 0.1e-9
+}
+
+case missing_option {
+    expect_failure {--settle is required} codes $known --ref ref --out out --start 0.25e-9 --step 0.6e-9
+}
+
+# ----------------------------------------------------------------------------
+# Library and generated files
+# ----------------------------------------------------------------------------
+
+case library_use {
+    interp create library
+    library eval [list source $tool]
+    set phases {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend phases [expr {11.25 * $k}]
+    }
+    lset phases 8 [expr {11.25 * 8.4}]
+    lset phases 9 [expr {11.25 * 9.2}]
+    set result [library eval [list phase::linearity $phases]]
+    interp delete library
+    expect_near  $result dnl_lsb        0.4 1e-9
+    expect_equal $result dnl_worst_step 7
+    expect_near  $result inl_lsb        0.4 1e-9
+    expect_equal $result inl_worst_code 8
+    expect_equal $result codes_in_place 32
+}
+
+case cases_up_to_date {
+    close [file tempfile scratch]
+    file delete $scratch
+    set folder [file join [file dirname $scratch] phase_cases_[pid]]
+    file mkdir $folder
+    exec $tclsh [file join $cases make_cases.tcl] $folder
+    foreach path [glob -directory $folder *.txt] {
+        set name [file tail $path]
+        set channel [open $path r]
+        set fresh [read $channel]
+        close $channel
+        if {![file exists [file join $cases $name]]} {
+            lappend problems "$name is not in tests/cases"
+            continue
+        }
+        set channel [open [file join $cases $name] r]
+        set kept [read $channel]
+        close $channel
+        if {$fresh ne $kept} {
+            lappend problems "$name differs from a fresh run of make_cases.tcl"
+        }
+    }
+    file delete -force $folder
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,84 @@
+# 5-bit CML clock phase rotator on IHP SG13G2
+
+The macro turns 5 GHz quadrature clocks into one 5 GHz clock whose phase is set by a 5-bit code, in 32 steps of
+11.25 degrees (6.25 ps) at constant amplitude. It serves the clock-and-data-recovery loop of a 10 Gb/s optical
+receiver. Every device is sg13_lv on one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). Power-down turns off every
+tail and the reference, and the macro wakes at the code-0 phase.
+
+## 1 Design
+
+Two resistively loaded CML buffers drive a weighting array of 56 source-coupled unit pairs, split into four
+polarity groups (+I, -I, +Q, -Q) of 14 units and into switch groups of 1, 2, 3 and 8 units. Every code turns on
+exactly 26 units, taking current from the opposite-phase group instead of dummy switches, so the summing node carries
+the same current at every code (the N1 + N2 + 2N3 mapping of the reference method). A limiting CML stage drives the
+output pins. A beta-multiplier reference and cascoded mirrors set every tail current. The code logic on
+sg13g2_stdcell registers the code at 625 MHz, decodes it and registers the 16 controls again, so every control changes
+on one edge.
+
+```
+ clk_i_p/n --> [input buffer I] --+--> +I, -I groups --+
+                                  |                    +--> summing node --> [output buffer] --> out_p/n
+ clk_q_p/n --> [input buffer Q] --+--> +Q, -Q groups --+      (rppd loads)         50 fF per side
+                                         ^ 16 tail-switch controls
+ code[4:0] --> [code register] --> [decoder] --> [control register] --> [pd gating] --> [drivers]
+ code_clk --> [NAND2 clock stop] --> every flip-flop          pd --> reset, reference off, tails off
+ [beta-multiplier reference] --> [cascoded-mirror bias] --> tail lines of buffers and array
+```
+
+## 2 Results
+
+The table gives every row of the specification. Figures come from `signoff sim` runs of the benches on the
+schematics (estimated wire loads, junction areas from the kit), named in the last column. No block is drawn yet, so
+no figure comes from an extracted layout, and the model does not exist yet.
+
+RESULTS_TABLE
+
+A row marked pending is listed in signoff/pending with its reason.
+
+## 3 Ports
+
+The macro has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.20 V nominal, 1.08 to 1.32 V |
+| clk_i_p, clk_i_n | input | 5 GHz I clock, 300 mV peak-to-peak differential, common mode vdd - 0.10 V, from 50 ohm |
+| clk_q_p, clk_q_n | input | as I, lagging it by 90 degrees |
+| out_p, out_n | output | rotated 5 GHz clock, CML, loaded by 50 fF per side |
+| code0 to code4 | input | phase code, sampled on the rising edge of code_clk |
+| code_clk | input | 625 MHz register clock |
+| pd | input | power-down, active high, asynchronous |
+
+Code k lags code 0 by k x 11.25 degrees. Phase is that of out_p - out_n referred to clk_i_p - clk_i_n.
+
+## 4 Use
+
+The sign-off tool `signoff` is needed to run the benches and the sign-off. It is installed on the project's
+machines; `signoff help` describes it. Only a last line of SIGNOFF PASS from `signoff run` means the design is
+signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending.
+
+The main job runs the rotate bench at the typical corner: power-down release, then a code ramp through the logic at
+625 MHz, printing the phase of each code and the figures of the rotation rows.
+
+    make rotate
+
+The tests (the phase measurement's cases) run with
+
+    make test
+
+`.ci/run` builds everything from source, runs `make test` and then `signoff run` on each configuration in signoff/.
+It also needs ngspice, Yosys (with read_slang), Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT.
+
+## 5 Files
+
+The repository holds the views below.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, the top level (rotator.spice) and the d_cosim view of the logic |
+| rtl/ | code logic and control drivers in SystemVerilog, and the d_cosim wrapper |
+| benches/ | ngspice decks, one a bench, with their shared clock and ramp sources |
+| tools/ | phase measurement, bench post-processing, netlist conversion and the sweep pattern generator (Tcl) |
+| tests/ | tests of the phase measurement, their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
