@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # netlist_to_spice.tcl  mapped Verilog to SPICE on kit cells
 # ----------------------------------------------------------------------------
-#
-# usage: netlist_to_spice.tcl NETLIST.v CELLS.spice CELLS.lib OUT.spice
 
 proc fail {message} {
     puts stderr "netlist_to_spice: error: $message"
