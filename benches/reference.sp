@@ -121,10 +121,6 @@ xtailinputi  dinputi  nb_in   0  0  sg13_lv_nmos w=4u l=0.5u m=14
 xtailinputq  dinputq  nb_in   0  0  sg13_lv_nmos w=4u l=0.5u m=14
 xtailoutput  doutput  nb_out  0  0  sg13_lv_nmos w=4u l=0.5u m=20
 
-* estimated wire load of each line across the macro
-cwirearray   nb_arr   0  400f
-cwireinput   nb_in    0  200f
-cwireoutput  nb_out   0  200f
 
 * ----------------------------------------------------------------------------
 * Measures

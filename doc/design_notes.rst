@@ -59,40 +59,51 @@ sinks the reference in a self-biased NMOS cascode and feeds three tail lines
 from cascoded PMOS mirrors in units of 12.5 uA: 21 units for the array line,
 7 each for the input and output buffer lines.
 
-The table gives the reference bench at each corner (reference bench, hand
-runs at slow and fast, ``signoff sim`` at typ, schematic). The lines were then
-loaded by 2 um tails, whose width was later doubled with the line diodes.
+The table gives the reference bench at each corner, from ``signoff sim`` of
+the reference bench at typ, slow and fast, with the lines loaded by their real
+4 um tails and the block's estimated wire loads (schematic). The array tail is
+held at 0.35 V there, and the buffer tails near 0.3 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - iref (uA)
-     - Array branch (uA)
+     - Array tail (uA)
+     - Input / output tail (mA)
      - startup_ns
      - Lines within 5% (ns), array / input / output
    * - typ
      - 25.3
-     - 258
+     - 110
+     - 1.50 / 2.15
      - 3.69
-     - 7.7 / 9.3 / 8.5
+     - 6.8 / 8.1 / 7.0
    * - slow
      - 15.8
-     - 156
+     - 67
+     - 0.92 / 1.32
      - 4.70
-     - 10.4 / 12.5 / 11.5
+     - 9.2 / 10.8 / 9.5
    * - fast
      - 40.7
-     - 416
+     - 168
+     - 2.25 / 3.20
      - 2.14
-     - 6.4 / 7.8 / 7.1
+     - 5.9 / 7.1 / 6.1
+
+The tails run 7 to 10% above their nominal currents at typ, because the line
+diodes were widened for the 4 um tails by ratio alone. The macro still draws
+8.33 mA at typ (rotate bench). Every line settles well within the plan's
+15 ns at slow.
 
 3 CPU time
 ==========
 
 The table gives the CPU time of one run of each bench at the typical corner,
 from ``signoff sim`` on this machine with one ngspice thread a run and up to
-six runs side by side. The clocks are sines and the largest time step is
+six runs side by side. The whole ``signoff run`` took 16 minutes on 8 cores
+(70 minutes of CPU), 3 corners and 16 mismatch samples included. The clocks are sines and the largest time step is
 10 ps (section 7, item 9).
 
 .. list-table::
@@ -106,16 +117,16 @@ six runs side by side. The clocks are sines and the largest time step is
      - 1 min 25 s
    * - rotate, macro deck
      - 6 min
-     - CPU_ROTATE_MACRO
+     - 4 min 11 s to 4 min 33 s
    * - rotate, logic as transistors (post)
      - none
-     - CPU_ROTATE_LOGIC
+     - 9 min 15 s (6 min 32 s before section 5)
    * - wake
      - 5 min
      - 4 min 3 s to 5 min 19 s
    * - powerdown
      - 5 min
-     - 1 min 19 s (at fast)
+     - 1 min 24 s (1 min 19 s at fast)
    * - reference
      - 1 min
      - 12 s

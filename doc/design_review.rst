@@ -5,9 +5,9 @@ Phase rotator design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. They worked concrete cases with single-device and
-single-cell ngspice runs on the kit. A second reading of the plan and the
+The plan was reviewed before design work, from the specification and the plan
+alone, by working concrete cases with single-device and single-cell ngspice
+runs on the kit (R1 to R10). A second reading of the plan and the
 specification added S1 and S2, with no simulation behind them. The table
 below gives each failing case, its severity, what was done, and the test or
 run that covers it. A cover that names a part not built yet says so.

@@ -72,4 +72,11 @@ xoffa   nb_arr  pd      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xoffin  nb_in   pd      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xoffo   nb_out  pd      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cwarr   nb_arr  vss  60f   $ estimated wire load, 300 um along the array tails
+cwin    nb_in   vss  30f   $ estimated wire load, 150 um to both input buffers
+cwout   nb_out  vss  30f   $ estimated wire load, 150 um to the output buffer
+
 .ends rotator_bias
