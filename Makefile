@@ -13,11 +13,10 @@ TCLSH    ?= tclsh
 IVERILOG ?= iverilog
 
 LOGIC    := build/logic
+CONFIG   := signoff/rotator.toml
 
 .DELETE_ON_ERROR:
 .PHONY: all logic pattern test rotate sweep signoff clean clean-logic
-
-CONFIG   := signoff/rotator.toml
 
 all: logic pattern
 
@@ -91,11 +90,14 @@ test:
 	$(TCLSH) tests/test_phase.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
+# signoff sim shortens long lists, so the phases come from the post's log.
 rotate: all
-	signoff sim $(CONFIG) rotate --corner typ --samples 0
+	signoff sim $(CONFIG) rotate --corner typ --samples 0 --out build/rotate
+	grep -h "^phase_code" build/rotate/spec/rotate/typ/post.log
 
 sweep: all
-	signoff sim $(CONFIG) sweep --corner typ --samples 0
+	signoff sim $(CONFIG) sweep --corner typ --samples 0 --out build/sweep
+	grep -h "^phase_code\|^amplitude_code" build/sweep/spec/sweep/typ/post.log
 
 signoff: all
 	signoff run $(CONFIG)

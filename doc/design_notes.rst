@@ -41,12 +41,16 @@ with ideal bias voltages (scratch run, schematic).
      - 1.02
 
 The small-signal gain falls short of the plan's gain of 1 into each array
-half at 5 GHz, and the buffers limit instead. The summing node still gives
-0.14 to 0.15 V peak differential at fast and 0.19 to 0.21 V at typ, but only
-0.063 to 0.069 V at slow (sweep bench, schematic, corners typ, slow and fast),
-where the plan asks for 0.1 V at the weakest code. The tail currents follow
-the beta-multiplier reference, which gives 0.63 of its typical current at
-slow, so the swing falls with it. This is open and belongs to the corner work.
+half at 5 GHz. With the bench's sine clocks, the summing node gives 0.100 to
+0.109 V peak differential at typ, 0.138 to 0.149 V at fast and 0.063 to
+0.069 V at slow (sweep bench, schematic, CI sign-off run at slow and fast,
+``make sweep`` at typ), where the plan asks for 0.1 V at the weakest code at
+slow. Trapezoidal clocks of the same 300 mV with 50 ps edges gave about 0.2 V
+at typ, so the sine is the harder stimulus. The tail currents follow the
+beta-multiplier reference, which gives 0.63 of its typical current at slow,
+so the swing falls with it. This is open and belongs to the corner work:
+more buffer gain at 5 GHz, and a bias whose current follows the load
+resistors.
 
 2 Bias and start-up
 ===================
@@ -316,8 +320,8 @@ shape of the input.
 
 The items below were found and are left for the corner work.
 
-- The summing-node swing at slow is 0.063 V, below the plan's 0.1 V
-  (section 1).
+- The summing-node swing is 0.063 V at slow, below the plan's 0.1 V, and
+  only 0.100 V at typ (section 1).
 - The tail headroom misses the plan's 100 mV at slow, and the output buffer's
   tail runs in triode (section 4).
 - The logic draws 0.52 mA at typ while rotating (rotate bench, typ), over the

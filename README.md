@@ -33,16 +33,16 @@ no figure comes from an extracted layout, and the model does not exist yet.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB, every corner, extracted array | 0.300 LSB | slow (typ 0.299, fast 0.295) | schematic | pending: met on the schematic, the array is not drawn yet |
-| inl | at most 1 LSB, every corner | 0.171 LSB | slow | schematic | met, 0.83 LSB margin |
-| amplitude_spread | at most 1 dB, every corner | 0.708 dB | slow | schematic | met, 0.29 dB margin |
+| dnl | at most 0.5 LSB, every corner, extracted array | 0.300 LSB | slow (typ 0.299, fast 0.294) | schematic | pending: met on the schematic, the array is not drawn yet |
+| inl | at most 1 LSB, every corner | 0.166 LSB | slow | schematic | met, 0.83 LSB margin |
+| amplitude_spread | at most 1 dB, every corner | 0.710 dB | slow | schematic | met, 0.29 dB margin |
 | dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.619 LSB | slow, sample 4 | schematic | unmet, pending (4 of 16 samples over) |
 | dnl_stretch | at most 0.25 LSB, typ (stretch) | 0.299 LSB | typ | schematic | missed (stretch, gates nothing) |
 | rotation_typical | 32 codes within 1 LSB, typ | 32 | typ | schematic | met |
 | rotation | 32 codes within 1 LSB, every corner | 32 | every corner | schematic | met |
 | active_current | at most 10 mA, typ | 8.91 mA | typ | schematic | met, 1.09 mA margin |
-| wake_phase | at most 1 LSB 50 ns after release | 0.021 LSB | fast | schematic | met |
-| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9991 | slow | schematic | met |
+| wake_phase | at most 1 LSB 50 ns after release | 0.020 LSB | fast | schematic | met, 0.98 LSB margin |
+| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9992 | slow | schematic | met, 0.099 margin |
 | powerdown_current | at most 5 uA, fast | 4.15 uA | fast | schematic | met, 0.85 uA margin |
 | reference_startup | at most 20 ns | 4.70 ns | slow | schematic | met, 15.3 ns margin |
 | model_agreement | at most 2 degrees, typ | none | | model | pending: the model is not built yet |
