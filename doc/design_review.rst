@@ -84,7 +84,7 @@ run that covers it. A cover that names a part not built yet says so.
      - The buffers aim at a gain of 1 or more at 1.4 mA each, and the budget
        is 8.65 mA.
      - active_current row at typ; the AC check of one buffer into its array
-       half in the design notes, section 2
+       half in the design notes, section 1
    * - R8
      - Short tails give 5% unit mismatch and a median worst DNL of
        0.376 LSB over 16 samples; long tails leak 6 to 10 uA in power-down;

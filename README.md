@@ -27,9 +27,10 @@ on one edge.
 
 ## 2 Results
 
-The table gives every row of the specification. Figures come from `signoff sim` runs of the benches on the
-schematics (estimated wire loads, junction areas from the kit), named in the last column. No block is drawn yet, so
-no figure comes from an extracted layout, and the model does not exist yet.
+The table gives every row of the specification. The figures come from one sign-off run of CI
+(`signoff run signoff/rotator.toml`, which ended SIGNOFF OPEN) on the schematics, with estimated wire loads and the
+kit's junction areas. The clocks are 5 GHz sines of 300 mV peak-to-peak differential from 50 ohm. No block is drawn
+yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
@@ -49,8 +50,7 @@ no figure comes from an extracted layout, and the model does not exist yet.
 | logic_bench, logic_reset | no failure, no unknown output | none | | | pending: not built yet |
 | flow_violations and slacks | no violation, no negative slack at slow and fast | none | | | pending: the flow is not built yet |
 
-The figures come from one `signoff run signoff/rotator.toml` of this design, which gave SIGNOFF OPEN. Each
-figure is the worst over the corners that its row names. The active current is the macro deck's 8.33 mA plus
+Each figure is the worst over the corners that its row names. The active current is the macro deck's 8.33 mA plus
 0.58 mA of the logic run as kit transistors through the same code ramp.
 
 A row marked pending is listed in signoff/pending with its reason.
