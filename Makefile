@@ -63,8 +63,8 @@ $(LOGIC)/rotator_logic.v: rtl/rotator_logic.sv | $(LOGIC)
 $(LOGIC)/rotator_drivers.v: rtl/rotator_drivers.sv | $(LOGIC)
 	$(YOSYS) -q -l $(LOGIC)/rotator_drivers.yosys.log -p '$(DRIVERS_READ)'
 
-$(LOGIC)/%.spice: $(LOGIC)/%.v tools/netlist_to_spice.tcl
-	$(TCLSH) tools/netlist_to_spice.tcl $< $(CELLS_SP) $(LIBERTY) $@
+$(LOGIC)/%.spice: $(LOGIC)/%.v tools/spice_netlist.tcl
+	$(YOSYS) -q -l $(LOGIC)/$*.spice.log -c tools/spice_netlist.tcl -- $< $* $(CELLS_SP) $@
 
 $(LOGIC)/rotator_logic.vvp: rtl/rotator_logic_cosim.v $(LOGIC)/rotator_logic.v
 	$(IVERILOG) -g2012 -s rotator_logic_cosim -o $@ $^ $(CELLS_V) 2> $(LOGIC)/rotator_logic.iverilog.log \
@@ -117,6 +117,7 @@ doc/rotator_array_layout.png: $(ARRAY) layout/plot.py
 
 test:
 	$(TCLSH) tests/test_phase.tcl
+	$(TCLSH) tests/test_spice_netlist.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
