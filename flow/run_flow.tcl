@@ -5,25 +5,7 @@
 
 package require Tcl 8.6
 
-proc fail {message} {
-    puts stderr "run_flow.tcl: error: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] .. tb simulate.tcl]
 
 # Runs a command with its output into a log; fails with the log's tail.
 proc run_logged {log args} {
@@ -133,28 +115,6 @@ exit
 # ----------------------------------------------------------------------------
 # Timed testbench on the routed netlist
 # ----------------------------------------------------------------------------
-
-# Icarus reads no escaped names from SDF, so the names lose their brackets
-# and dots in copies of the netlist and of each SDF, the same way in both.
-proc plain_verilog {text} {
-    set plain ""
-    set start 0
-    foreach range [regexp -all -inline -indices {\\\S+} $text] {
-        lassign $range first last
-        append plain [string range $text $start [expr {$first - 1}]]
-        append plain [regsub -all {[^A-Za-z0-9_]} [string range $text [expr {$first + 1}] $last] _]
-        set start [expr {$last + 1}]
-    }
-    return [append plain [string range $text $start end]]
-}
-
-# Icarus also takes the one-corner VOLTAGE and TEMPERATURE lines for errors.
-proc plain_sdf {text} {
-    set text [regsub -all -line {^\s*\((VOLTAGE|PROCESS|TEMPERATURE) .*\)$} $text {}]
-    return [regsub -all {\\.} $text _]
-}
-
-source [file join $root tb simulate.tcl]
 
 set plain_netlist [file join $run rotator_control_plain.v]
 write_text $plain_netlist [plain_verilog $netlist]

@@ -12,18 +12,83 @@ set gate build/logic/rotator_logic.v
 if {![file isfile $gate]} {
     fail "no gate netlist $gate (make logic)"
 }
+if {[auto_execok sta] eq ""} {
+    fail "sta is not installed"
+}
 file mkdir $work
 
-set sources {
-    rtl  rtl/rotator_logic.sv
-    gate build/logic/rotator_logic.v
+set pdk       [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set liberty   [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+set testbench tb/rotator_logic_tb.sv
+
+# ----------------------------------------------------------------------------
+# Zero delay
+# ----------------------------------------------------------------------------
+
+set failures [dict create]
+foreach {view netlist} [list rtl rtl/rotator_logic.sv gate $gate] {
+    set figures [simulate $work logic_$view rotator_logic_tb [list $testbench $netlist] {} failures]
+    dict set failures $view [dict get $figures failures]
 }
 
+# ----------------------------------------------------------------------------
+# Cell delays of the gate netlist
+# ----------------------------------------------------------------------------
+
+# The kit's cell models carry zero delays, so OpenSTA writes the cells' own
+# delays at each corner into SDF. Wires are not known here, and every control
+# is loaded by the input of its driver.
+set corners {
+    slow sg13g2_stdcell_slow_1p08V_125C.lib
+    fast sg13g2_stdcell_fast_1p32V_m40C.lib
+}
+set plain_gate [file join $work rotator_logic_plain.v]
+write_text $plain_gate [plain_verilog [read_text $gate]]
+
+foreach {corner library} $corners {
+    set sdf    [file join $work gate_$corner.sdf]
+    set script [file join $work gate_$corner.sta.tcl]
+    set log    [file join $work gate_$corner.sta.log]
+    write_text $script [subst -nocommands {
+read_liberty [file join $liberty $library]
+read_verilog $gate
+link_design rotator_logic
+
+set wide   [get_property [get_lib_pins */sg13g2_buf_16/A] capacitance]
+set narrow [get_property [get_lib_pins */sg13g2_buf_8/A] capacitance]
+for {set bit 0} {\$bit < 16} {incr bit} {
+    set_load [expr {\$bit % 4 == 0 ? \$wide : \$narrow}] [get_ports "ctrl\[\$bit\]"]
+}
+set_input_transition 0.05 [all_inputs]
+write_sdf -include_typ -divider . $sdf.raw
+exit
+}]
+    if {[catch {exec sta -no_init -exit $script > $log 2>@1} message]} {
+        puts stderr [read_text $log]
+        fail "sta failed at the $corner corner ($message)"
+    }
+    write_text $sdf [plain_sdf [read_text $sdf.raw]]
+
+    # The controls settle within SETTLE_PS of the clock edge or of pd. The
+    # code register must take a whole code outside 600 ps of the edge.
+    set options [list -gspecify -ginterconnect -DSDF_FILE=\"$sdf\" \
+        -Protator_logic_tb.SETTLE_PS=1200 -Protator_logic_tb.SPREAD_PS=200 \
+        -Protator_logic_tb.SKEW_PS=0 \
+        -Protator_logic_tb.WINDOW_LOW_PS=-600 -Protator_logic_tb.WINDOW_HIGH_PS=600 \
+        -Protator_logic_tb.SWEEP_LOW_PS=-800 -Protator_logic_tb.SWEEP_HIGH_PS=800 \
+        -Protator_logic_tb.SWEEP_STEP_PS=10]
+    set figures [simulate $work logic_gate_$corner rotator_logic_tb \
+        [list $testbench $plain_gate] $options {failures control_spread_ps}]
+    dict set failures gate_$corner [dict get $figures failures]
+    puts "control_spread_${corner}_ps = [dict get $figures control_spread_ps]"
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
 set total 0
-foreach {view netlist} $sources {
-    set figures [simulate $work logic_$view rotator_logic_tb \
-        [list tb/rotator_logic_tb.sv $netlist] {} failures]
-    set count [dict get $figures failures]
+dict for {view count} $failures {
     puts "failures_$view = $count"
     incr total $count
 }

@@ -16,6 +16,12 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc cell_models {} {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set folder [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
@@ -78,4 +84,24 @@ proc simulate {work name top sources options figures} {
         dict set found $figure [lindex $values 1]
     }
     return $found
+}
+
+# Icarus reads no escaped names from SDF, so the names lose their brackets
+# and dots in copies of the netlist and of each SDF, the same way in both.
+proc plain_verilog {text} {
+    set plain ""
+    set start 0
+    foreach range [regexp -all -inline -indices {\\\S+} $text] {
+        lassign $range first last
+        append plain [string range $text $start [expr {$first - 1}]]
+        append plain [regsub -all {[^A-Za-z0-9_]} [string range $text [expr {$first + 1}] $last] _]
+        set start [expr {$last + 1}]
+    }
+    return [append plain [string range $text $start end]]
+}
+
+# Icarus also takes the one-corner VOLTAGE and TEMPERATURE lines for errors.
+proc plain_sdf {text} {
+    set text [regsub -all -line {^\s*\((VOLTAGE|PROCESS|TEMPERATURE) .*\)$} $text {}]
+    return [regsub -all {\\.} $text _]
 }
