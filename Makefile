@@ -74,6 +74,23 @@ clean-logic:
 	rm -rf $(LOGIC)
 
 # ----------------------------------------------------------------------------
+# Logic verification and flow
+# ----------------------------------------------------------------------------
+
+.PHONY: logic-bench reset-test logic-flow
+
+logic-bench: logic
+	$(TCLSH) tb/run_logic.tcl
+
+reset-test: logic
+	$(TCLSH) tb/run_reset.tcl
+
+# The stock OpenROAD flow on the logic and its drivers, then slow and fast
+# timing and the timed testbench on the routed netlist.
+logic-flow:
+	$(TCLSH) flow/run_flow.tcl build/flow
+
+# ----------------------------------------------------------------------------
 # Bench inputs
 # ----------------------------------------------------------------------------
 
