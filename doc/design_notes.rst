@@ -757,6 +757,28 @@ Each failure below was met on the way, with its cause and the fix.
 40. With both output buffer couplings near 0.25 ns, one slow mismatch sample
     gave 0.549 LSB of rising-edge DNL (section 6). Both are 0.15 ns, which
     cost 11% of the output swing.
+41. The first flow run cloned the clock inverter (inv_4) once for each of the
+    25 flip-flops and built its tree from the clock stop nand2_1. The clock
+    inverter is now dont_touch in the flow.
+42. dont_touch on the control flip-flops and AND gates stopped the flow's
+    resizer (RSZ-3006), which could not buffer rst_n (21 pins) and pd_n
+    (15 pins) ahead of dont_touch pins. The flow now holds only the clock
+    stop, the clock inverter, the drivers and the pd_n net.
+43. With pd_n buffered by the flow, the routed netlist at slow reset the
+    synchronizer's last stage 250 ps after the control register, so the
+    8-unit -Q control pulsed on for 250 ps when pd rose (timed testbench
+    with the flow's SDF). pd_n is kept one net in the flow, as in the
+    synthesized netlist, where the order holds by one flip-flop's reset
+    delay (section 14).
+44. The first routed netlist missed hold by 18 ps on the code inputs at slow,
+    because the flow repaired without the 5% derate. The constraints carry
+    the derate and the hold margin of the flow is 0.1 ns, for which it
+    placed 7 delay cells on the code inputs.
+45. Icarus read no escaped instance names from SDF, took the one-corner
+    VOLTAGE line for an error, and ran on with only a warning when the SDF
+    file was missing. The scripts rename the instances in copies of the
+    netlist and SDF, drop those header lines, and fail on any SDF error or
+    warning other than the unsupported timing checks.
 
 13 Open items
 =============
@@ -779,3 +801,159 @@ The items below were found and are left open.
   (section 3).
 - The logic draws 0.58 mA at typ while rotating, over the plan's 0.45 mA, and
   its drivers take 3.4 uA of the power-down current at fast (section 5).
+- pd_n drives 15 pins from an inv_1, over the Liberty fanout limit of 8
+  (OpenSTA on the routed netlist at both corners). When pd rises, the
+  controls that reset to 0 stay off only because the synchronizer's last
+  stage resets one flip-flop delay before the control register does
+  (section 14). Resetting the control register from the OR of rst_n and
+  ctrl_release would remove that race without touching the control path.
+
+
+14 Logic verification and flow
+===============================
+
+The code logic is checked by a self-checking testbench and a reset test in
+Icarus, and its placed and routed form by the stock OpenROAD flow. The
+testbench holds the array's four polarity groups of 14 units in switch groups
+of 1, 2, 3 and 8, and judges every pattern by its units and net weights, not
+by a copy of the decoder table. It reads each code's pattern from the logic
+and checks the mapping rules below, then every transition, power-down and
+the setup window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+     - Cases
+   * - mapping
+     - 26 units on, 12 to 14 on each input buffer, net weights within
+       5.625 degrees of k x 11.25 degrees
+     - 32 codes
+   * - transition
+     - the pattern of a to that of b on one code_clk edge, each control
+       once, no other pattern between
+     - 1,024 pairs (a = b included)
+   * - power-down
+     - all controls off at once on assertion, no change while asserted with
+       code_clk and code moving, the code-0 pattern first after release,
+       then the registered code, never unknown
+     - pd edges at 32 phases of code_clk, 50 ps apart
+   * - setup window
+     - a whole code outside the window, and inside it the pattern of one
+       code whose bits come from the old or the new code, on one edge
+     - 8 code pairs that change all 5 bits, code edge moved in 5 or 10 ps
+       steps
+
+The kit's Verilog models carry zero path delays and timing checks with zero
+limits, and Icarus performs no timing checks at all, so a flip-flop never
+goes unknown on a violation. The zero-delay runs of the RTL and the gate
+netlist therefore skew the code bits by 10 ps each to open a window of
+40 ps. The bench runs the gate netlist again with the cells' own delays,
+which OpenSTA writes into SDF from the slow and the fast Liberty without
+wires, and the flow script runs it on the routed netlist with the SDF of its
+parasitics at each corner. In these timed runs the control changes within
+200 ps of the first one count as one step. The table gives the results
+(logic and flow benches, ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Delays
+     - Failures
+     - Widest step (ps)
+     - Window, code edge after code_clk (ps)
+   * - RTL
+     - zero
+     - 0
+     - 0
+     - -35 to 0 (bit skew)
+   * - synthesized gates
+     - zero
+     - 0
+     - 0
+     - -35 to 0 (bit skew)
+   * - synthesized gates
+     - cells, slow
+     - 0
+     - 150
+     - 0 to 270
+   * - synthesized gates
+     - cells, fast
+     - 0
+     - 60
+     - 0 to 130
+   * - routed, with drivers
+     - cells and wires, slow
+     - 0
+     - 170
+     - -60 to -10
+   * - routed, with drivers
+     - cells and wires, fast
+     - 0
+     - 60
+     - -10
+
+The window of the synthesized gates lies after the edge because the clock
+reaches the flip-flops through the clock stop NAND and inverter. The flow
+put delay cells on the code inputs for hold, which moves its window ahead of
+the edge. The code changes 480 ps after the edge, well clear of both.
+
+The reset test runs three copies of the gate netlist from unknown
+flip-flops: code_clk running, stopped low and stopped high. pd is asserted
+and released, and the stopped clocks start 8 ns after the release. Every
+control bit of every copy is sampled every 100 ps, 580 instants in all. All
+32 bits of the stopped copies were unknown before pd. No bit was unknown at
+any sampled instant, and none was on while pd was high.
+
+The flow takes the logic and its drivers under one top (rotator_control),
+synthesized by the flow from the RTL. The clock stop NAND, the clock
+inverter, the 16 drivers and the nets into and out of the drivers are
+dont_touch, and code_clk stays a net with the NAND as its only load. The
+ports get no buffers, because the drivers are the output stage. The
+constraints take code_clk at 1.6 ns with 50 ps of uncertainty and a 5%
+derate. The code is valid 30% of the period after the mean clock arrival
+at the registers and changes no earlier than 0.1 ns after it. The controls
+must reach the array 30% of the period before the next edge. pd is a false
+path, because its assertion acts through gates alone and its release
+through the synchronizer. The table gives the routed result, timed by
+OpenSTA with the flow's parasitics and one corner's Liberty at a time
+(flow bench, ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 C)
+     - Fast (1.32 V, -40 C)
+   * - setup slack (ns)
+     - 0.096
+     - 0.693
+   * - hold slack (ns)
+     - 0.447
+     - 0.150
+
+The router left no violation, and the NAND is the only cell on code_clk.
+OpenSTA reports one fanout of 15 against the limit of 8, on pd_n, which the
+flow keeps one net (section 12, item 43). The worst setup path at slow runs from the code register through the
+decoder into the control register. The core holds 3,239 um2 of cells at 38%
+utilization. The timing of the routed netlist is not that of the netlist
+that the analog benches simulate, whose gates and flip-flops the flow is
+free to resize and buffer.
+
+The table gives the CPU time of one run of each bench on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+   * - logic (four Icarus runs and two OpenSTA runs)
+     - 5 s
+   * - reset
+     - under 1 s
+   * - flow (OpenROAD on 2 threads, OpenSTA and two timed runs)
+     - 2.3 min
+
+Together they take about 2.5 minutes of CPU, against a budget of 10.
