@@ -916,8 +916,8 @@ constraints take code_clk at 1.6 ns with 50 ps of uncertainty and a 5%
 derate. The code is valid 30% of the period after the mean clock arrival
 at the registers and changes no earlier than 0.1 ns after it. The controls
 must reach the array 30% of the period before the next edge. pd is a false
-path, because its assertion acts through gates alone and its release
-through the synchronizer. The table gives the routed result, timed by
+path, because its assertion acts through gates and asynchronous resets
+alone and its release through the synchronizer. The table gives the routed result, timed by
 OpenSTA with the flow's parasitics and one corner's Liberty at a time
 (flow bench, ``signoff sim``).
 

@@ -28,8 +28,8 @@ set narrow_ports  [get_ports {en[0] en[1] en[2] en[4] en[5] en[6] en[8] en[9] en
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {code[*] code_clk pd}]
 
-# An 8-unit group is eight 2 um tail switches and about 25 um of track; the
-# smaller groups are rounded up to the load of three.
+# Estimated loads: an 8-unit group is eight 2 um tail switches and its track,
+# and the smaller groups all take the load of three with margin.
 set_load 0.060 $wide_ports
 set_load 0.030 $narrow_ports
 
@@ -38,8 +38,8 @@ set_load 0.030 $narrow_ports
 # ----------------------------------------------------------------------------
 
 # The code comes from the CDR logic on the same code_clk and is valid 30% of
-# the period after the edge. Its earliest change, 0.1 ns, is a register's
-# clock-to-output delay at the fast corner.
+# the period after the edge. Its earliest change, 0.1 ns, is about a
+# register's clock-to-output delay at the fast corner.
 set outside [at_mean_arrival code_clk]
 set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] $code_ports
 set_input_delay {*}$outside -min 0.100 $code_ports
@@ -55,6 +55,7 @@ set_output_delay {*}$outside -min 0.000 $control_ports
 # ----------------------------------------------------------------------------
 
 # pd is asynchronous. Its assertion turns the controls off and stops the
-# clock through gates alone, and its release reaches the registers through
-# the release synchronizer, so no path from pd is timed.
+# clock through gates and asynchronous resets alone, and its release reaches
+# the registers through the release synchronizer, so no path from pd is
+# timed.
 set_false_path -from [get_ports pd]
