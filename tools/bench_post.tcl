@@ -66,14 +66,16 @@ proc deck_lines {path} {
 }
 
 # The rotate bench is a command. Each of its decks gets the models and the
-# listed cell from the sign-off run and the kit's standard cells.
-proc run_deck {name folder} {
+# listed cell from the sign-off run, the kit's standard cells and any extra
+# lines of the caller.
+proc run_deck {name folder {extra {}}} {
     set cells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set body [deck_lines [file join $::root benches $name.sp]]
     set lines [list [lindex $body 0] \
         ".include [environment SIGNOFF_HEADER]" \
         ".include [environment SIGNOFF_NETLIST]" \
         ".include $cells" \
+        {*}$extra \
         {*}[lrange $body 1 end]]
     set run [file join $folder $name.sp]
     set channel [open $run w]
@@ -104,6 +106,12 @@ proc log_figure {text name log} {
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+
+# The model bench sources this file for its decks, so the benches run only
+# when it is the script itself.
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 
 set folder [environment SIGNOFF_DIR]
 lassign $argv bench
