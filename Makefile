@@ -11,6 +11,7 @@ CELLS_V  := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 YOSYS    ?= yosys
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
+OPENVAF  ?= openvaf
 
 LOGIC    := build/logic
 CONFIG   := signoff/rotator.toml
@@ -18,7 +19,7 @@ CONFIG   := signoff/rotator.toml
 .DELETE_ON_ERROR:
 .PHONY: all logic pattern test rotate sweep signoff clean clean-logic
 
-all: logic pattern layout
+all: logic pattern layout model
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -112,11 +113,25 @@ doc/rotator_array_layout.png: $(ARRAY) layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+
+model: build/model/rotator_model.osdi
+
+build/model/rotator_model.osdi: model/rotator_model.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@ > $(@D)/rotator_model.openvaf.log 2>&1 \
+	    || { cat $(@D)/rotator_model.openvaf.log; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
 
 test:
 	$(TCLSH) tests/test_phase.tcl
+	$(TCLSH) tests/test_model.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.

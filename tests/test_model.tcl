@@ -1,0 +1,370 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_model.tcl  known answers and failures of tools/model_fit.tcl
+# ----------------------------------------------------------------------------
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set tool   [file join $root tools model_fit.tcl]
+set cases  [file join $root tests cases]
+set tclsh  [info nameofexecutable]
+set passed 0
+set failed 0
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
+interp create library
+library eval [list source $tool]
+
+# Calls a proc of the tool and returns its result, or raises its error.
+proc tool {args} {
+    return [library eval $args]
+}
+
+proc wrap {degrees} {
+    return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
+}
+
+proc expect_near {name value expected tolerance} {
+    global problems
+    if {![string is double -strict $value]} {
+        lappend problems "$name = '$value', not a number"
+    } elseif {abs($value - $expected) > $tolerance} {
+        lappend problems "$name = $value, expected $expected"
+    }
+}
+
+proc expect_equal {name value expected} {
+    global problems
+    if {$value ne $expected} {
+        lappend problems "$name = '$value', expected '$expected'"
+    }
+}
+
+# The body must raise an error whose message matches the pattern.
+proc expect_error {pattern body} {
+    global problems
+    if {![catch {uplevel #0 $body} message]} {
+        lappend problems "no error, expected one matching '$pattern'"
+    } elseif {![regexp -nocase -- $pattern $message]} {
+        lappend problems "message '$message' does not match '$pattern'"
+    }
+}
+
+# A case passes when its body runs through without a problem; an error in
+# the body is a failure, never a skip.
+proc case {name body} {
+    global problems passed failed
+    set problems {}
+    if {[catch {uplevel #0 $body} message]} {
+        lappend problems "error: $message"
+    }
+    if {[llength $problems]} {
+        incr failed
+        puts "FAIL $name: [join $problems {; }]"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+# 32 weight pairs at the ideal phases, with phase errors in LSB
+proc weights_at {errors {amplitude 0.4}} {
+    set weights {}
+    set k 0
+    foreach error $errors {
+        set angle [expr {($k + $error) * 11.25 * acos(-1.0) / 180.0}]
+        lappend weights [list [expr {$amplitude * cos($angle)}] [expr {$amplitude * sin($angle)}]]
+        incr k
+    }
+    return $weights
+}
+
+# ----------------------------------------------------------------------------
+# Weights, 8 codes
+# ----------------------------------------------------------------------------
+
+set known   [file join $cases model_known.txt]
+set options {codes 8 start 0.25e-9 step 0.6e-9 settle 0.1e-9}
+
+# as made by make_model_cases.tcl
+set known_weights {
+    {0.40 0.05} {0.25 0.30} {0.02 0.35} {-0.22 0.28}
+    {-0.38 -0.03} {-0.26 -0.31} {0.04 -0.42} {0.27 -0.25}
+}
+
+case known_weights {
+    lassign [tool model::fit_weights $known $options] weights period
+    expect_near period $period 0.2e-9 1e-15
+    foreach weight $weights expected $known_weights k {0 1 2 3 4 5 6 7} {
+        expect_near "wi$k" [lindex $weight 0] [lindex $expected 0] 0.002
+        expect_near "wq$k" [lindex $weight 1] [lindex $expected 1] 0.002
+    }
+}
+
+# A Q input at 80 degrees and 0.9 of the I swing must give the same weights.
+case skewed_quadrature {
+    lassign [tool model::fit_weights $known $options {ref qref_skew sum_skew}] weights
+    foreach weight $weights expected $known_weights k {0 1 2 3 4 5 6 7} {
+        expect_near "wi$k" [lindex $weight 0] [lindex $expected 0] 0.002
+        expect_near "wq$k" [lindex $weight 1] [lindex $expected 1] 0.002
+    }
+}
+
+case weight_phases {
+    foreach weight $known_weights k {0 1 2 3 4 5 6 7} {
+        lassign $weight weight_i weight_q
+        set expected [expr {atan2($weight_q, $weight_i) * 180.0 / acos(-1.0)}]
+        set found [tool model::weight_phase $weight]
+        expect_near "phase$k" [wrap [expr {$found - $expected}]] 0.0 1e-9
+        if {$found < 0.0 || $found >= 360.0} {
+            lappend problems "phase$k = $found, outside \[0, 360)"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Linearity of the weights, 32 codes
+# ----------------------------------------------------------------------------
+
+# Step 7 to 8 is 1.4 LSB, codes 9 to 31 sit 0.3 LSB late.
+set errors [lrepeat 32 0.3]
+for {set k 0} {$k < 8} {incr k} {
+    lset errors $k 0.0
+}
+lset errors 8 0.4
+
+case known_linearity {
+    set result [tool model::linearity [weights_at $errors]]
+    expect_near  dnl_lsb        [dict get $result dnl_lsb] 0.4 1e-6
+    expect_equal dnl_worst_step [dict get $result dnl_worst_step] 7
+    expect_near  inl_lsb        [dict get $result inl_lsb] 0.4 1e-6
+    expect_equal inl_worst_code [dict get $result inl_worst_code] 8
+}
+
+# Unequal amplitudes move no phase.
+case amplitude_free {
+    set weights [weights_at $errors]
+    lset weights 20 [lmap value [lindex $weights 20] {expr {0.5 * $value}}]
+    set result [tool model::linearity $weights]
+    expect_near dnl_lsb [dict get $result dnl_lsb] 0.4 1e-6
+}
+
+# A Q weight of the wrong sign turns the rotation backwards.
+case reversed_q_weight {
+    set weights [lmap weight [weights_at [lrepeat 32 0.0]] {list [lindex $weight 0] [expr {-[lindex $weight 1]}]}]
+    set result [tool model::linearity $weights]
+    expect_near dnl_lsb [dict get $result dnl_lsb] 2.0 1e-6
+    expect_near inl_lsb [dict get $result inl_lsb] 16.0 1e-6
+}
+
+# I and Q weights exchanged mirror the phases about 45 degrees.
+case swapped_weights {
+    set weights [lmap weight [weights_at [lrepeat 32 0.0]] {lreverse $weight}]
+    set result [tool model::linearity $weights]
+    expect_near dnl_lsb [dict get $result dnl_lsb] 2.0 1e-6
+}
+
+case worst_step_last {
+    set late [lrepeat 32 0.0]
+    lset late 31 -0.45
+    set result [tool model::linearity [weights_at $late]]
+    expect_near  dnl_lsb        [dict get $result dnl_lsb] 0.45 1e-6
+    expect_equal dnl_worst_step [dict get $result dnl_worst_step] 30
+    expect_equal inl_worst_code [dict get $result inl_worst_code] 31
+}
+
+case zero_weights {
+    expect_error {both weights zero} {tool model::linearity [lreplace [weights_at [lrepeat 32 0.0]] 5 5 {0.0 0.0}]}
+}
+
+# ----------------------------------------------------------------------------
+# Pole
+# ----------------------------------------------------------------------------
+
+# 20 ps lags 32.14 deg at 5 GHz, 40 ps would lag 51.49 deg.
+set lag_20ps [expr {atan(2.0 * acos(-1.0) * 5e9 * 20e-12) * 180.0 / acos(-1.0)}]
+
+case pole_fitted {
+    lassign [tool model::pole [expr {100.0 + $lag_20ps}] 100.0 0.2e-9 0.8e-9] tau reference lag
+    expect_near  tau       $tau 20e-12 0.01e-12
+    expect_equal reference $reference absolute
+    expect_near  lag       $lag $lag_20ps 1e-9
+}
+
+case pole_across_zero {
+    lassign [tool model::pole [expr {$lag_20ps - 10.0}] 350.0 0.2e-9 0.8e-9] tau reference
+    expect_near  tau       $tau 20e-12 0.01e-12
+    expect_equal reference $reference absolute
+}
+
+# 85.37 deg needs 0.39 ns, which does not settle in 0.8 ns, so the pole
+# takes the delay of the lag and phases go to code 0.
+case pole_too_slow {
+    lassign [tool model::pole 191.71 106.34 0.2e-9 0.8e-9] tau reference lag
+    expect_near  tau       $tau [expr {85.37 / 360.0 * 0.2e-9}] 0.01e-12
+    expect_equal reference $reference code0
+    expect_near  lag       $lag 85.37 1e-9
+}
+
+case pole_lead {
+    lassign [tool model::pole 80.0 100.0 0.2e-9 0.8e-9] tau reference
+    expect_near  tau       $tau [expr {340.0 / 360.0 * 0.2e-9}] 0.01e-12
+    expect_equal reference $reference code0
+}
+
+case pole_in_phase {
+    expect_error {in phase} {tool model::pole 100.0 100.0 0.2e-9 0.8e-9}
+}
+
+case pole_bad_period {
+    expect_error {must be positive} {tool model::pole 130.0 100.0 0.0 0.8e-9}
+}
+
+# ----------------------------------------------------------------------------
+# Phase error against the transistors
+# ----------------------------------------------------------------------------
+
+set ideal {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend ideal [expr {45.0 * $k}]
+}
+
+case error_worst_first {
+    set transistor $ideal
+    lset transistor 0 1.5
+    lset transistor 5 [expr {225.0 - 0.5}]
+    lassign [tool model::phase_error $ideal $transistor] worst code
+    expect_near  worst $worst 1.5 1e-9
+    expect_equal code  $code 0
+}
+
+case error_worst_last {
+    set transistor $ideal
+    lset transistor 2 [expr {90.0 + 0.5}]
+    lset transistor 7 [expr {315.0 - 1.5}]
+    lassign [tool model::phase_error $ideal $transistor] worst code
+    expect_near  worst $worst 1.5 1e-9
+    expect_equal code  $code 7
+}
+
+case error_across_zero {
+    set model $ideal
+    lset model 0 359.5
+    set transistor $ideal
+    lset transistor 0 0.5
+    lassign [tool model::phase_error $model $transistor] worst code
+    expect_near  worst $worst 1.0 1e-9
+    expect_equal code  $code 0
+}
+
+# A common offset is an error as it stands and none referred to code 0.
+case error_reference {
+    set model [lmap phase $ideal {expr {$phase + 30.0}}]
+    set transistor $ideal
+    lset transistor 3 [expr {135.0 + 0.8}]
+    lassign [tool model::phase_error $model $transistor] worst
+    expect_near worst $worst 30.0 1e-9
+    lassign [tool model::phase_error $model $transistor code0] worst code
+    expect_near  worst $worst 0.8 1e-9
+    expect_equal code  $code 3
+}
+
+case error_count {
+    expect_error {give 8 and 7 phases} {tool model::phase_error $ideal [lrange $ideal 0 6]}
+}
+
+# ----------------------------------------------------------------------------
+# Model card
+# ----------------------------------------------------------------------------
+
+case card_entries {
+    set card [tool model::card [weights_at [lrepeat 32 0.0]] 20e-12 1.2]
+    expect_equal weights [regexp -all {\mw[iq]\d+\s*=} $card] 64
+    if {![regexp {\mwq8\s*=\s*0\.400000\M} $card]} {
+        lappend problems "wq8 is not 0.4 in the card"
+    }
+    if {![regexp {tau = 2e-11} $card] || ![regexp {vcode = 1\.2} $card]} {
+        lappend problems "tau or vcode missing from the card"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+case missing_file {
+    expect_error {no such file} {tool model::fit_weights [file join $cases no_such_file.txt] $options}
+}
+
+case missing_column {
+    expect_error {no column 'qref'} {tool model::fit_weights [file join $cases codes_known.txt] $options}
+}
+
+case garbled_number {
+    expect_error {line 101: '0.1x7' is not a number} {
+        tool model::fit_weights [file join $cases garbled_number.txt] $options {ref out sum}
+    }
+}
+
+case window_past_data {
+    expect_error {code 7 window ends .* after the data} {
+        tool model::fit_weights $known {codes 8 start 0.45e-9 step 0.6e-9 settle 0.1e-9}
+    }
+}
+
+case too_few_periods {
+    expect_error {code 0 window .* holds 1 whole ref periods, needs 2} {
+        tool model::fit_weights $known {codes 8 start 0.25e-9 step 0.4e-9 settle 0.1e-9}
+    }
+}
+
+# The summing node of code 0 lies 7 degrees from the I input.
+case q_not_in_quadrature {
+    expect_error {code 0: the Q input is not in quadrature} {
+        tool model::fit_weights $known $options {ref sum qref}
+    }
+}
+
+case bench_without_signoff {
+    set status [catch {exec env -u SIGNOFF_DIR $tclsh $tool 2>@1} message]
+    if {!$status} {
+        lappend problems "exit 0 without a sign-off run"
+    } elseif {![regexp {SIGNOFF_DIR is not set} $message]} {
+        lappend problems "message '$message' does not name SIGNOFF_DIR"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Generated files
+# ----------------------------------------------------------------------------
+
+case cases_up_to_date {
+    close [file tempfile scratch]
+    file delete $scratch
+    set folder [file join [file dirname $scratch] model_cases_[pid]]
+    file mkdir $folder
+    exec $tclsh [file join $cases make_model_cases.tcl] $folder
+    foreach path [glob -directory $folder *.txt] {
+        set name [file tail $path]
+        set channel [open $path r]
+        set fresh [read $channel]
+        close $channel
+        if {![file exists [file join $cases $name]]} {
+            lappend problems "$name is not in tests/cases"
+            continue
+        }
+        set channel [open [file join $cases $name] r]
+        set kept [read $channel]
+        close $channel
+        if {$fresh ne $kept} {
+            lappend problems "$name differs from a fresh run of make_model_cases.tcl"
+        }
+    }
+    file delete -force $folder
+}
+
+interp delete library
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
