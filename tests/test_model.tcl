@@ -183,43 +183,31 @@ case zero_weights {
 # Pole
 # ----------------------------------------------------------------------------
 
-# 20 ps lags 32.14 deg at 5 GHz, 40 ps would lag 51.49 deg.
-set lag_20ps [expr {atan(2.0 * acos(-1.0) * 5e9 * 20e-12) * 180.0 / acos(-1.0)}]
-
-case pole_fitted {
-    lassign [tool model::pole [expr {100.0 + $lag_20ps}] 100.0 0.2e-9 0.8e-9] tau reference lag
-    expect_near  tau       $tau 20e-12 0.01e-12
-    expect_equal reference $reference absolute
-    expect_near  lag       $lag $lag_20ps 1e-9
+# 85.37 deg of 200 ps is 47.43 ps, half of it would be 42.69 deg.
+case pole_delay {
+    lassign [tool model::pole 191.71 106.34 0.2e-9] tau lag
+    expect_near tau $tau [expr {85.37 / 360.0 * 0.2e-9}] 0.01e-12
+    expect_near lag $lag 85.37 1e-9
 }
 
 case pole_across_zero {
-    lassign [tool model::pole [expr {$lag_20ps - 10.0}] 350.0 0.2e-9 0.8e-9] tau reference
-    expect_near  tau       $tau 20e-12 0.01e-12
-    expect_equal reference $reference absolute
+    lassign [tool model::pole 20.0 350.0 0.2e-9] tau lag
+    expect_near tau $tau [expr {30.0 / 360.0 * 0.2e-9}] 0.01e-12
+    expect_near lag $lag 30.0 1e-9
 }
 
-# 85.37 deg needs 0.39 ns, which does not settle in 0.8 ns, so the pole
-# takes the delay of the lag and phases go to code 0.
-case pole_too_slow {
-    lassign [tool model::pole 191.71 106.34 0.2e-9 0.8e-9] tau reference lag
-    expect_near  tau       $tau [expr {85.37 / 360.0 * 0.2e-9}] 0.01e-12
-    expect_equal reference $reference code0
-    expect_near  lag       $lag 85.37 1e-9
-}
-
+# An output ahead of the summing node is taken as a delay of nearly a period.
 case pole_lead {
-    lassign [tool model::pole 80.0 100.0 0.2e-9 0.8e-9] tau reference
-    expect_near  tau       $tau [expr {340.0 / 360.0 * 0.2e-9}] 0.01e-12
-    expect_equal reference $reference code0
+    lassign [tool model::pole 80.0 100.0 0.2e-9] tau
+    expect_near tau $tau [expr {340.0 / 360.0 * 0.2e-9}] 0.01e-12
 }
 
 case pole_in_phase {
-    expect_error {in phase} {tool model::pole 100.0 100.0 0.2e-9 0.8e-9}
+    expect_error {in phase} {tool model::pole 100.0 100.0 0.2e-9}
 }
 
 case pole_bad_period {
-    expect_error {must be positive} {tool model::pole 130.0 100.0 0.0 0.8e-9}
+    expect_error {must be positive} {tool model::pole 130.0 100.0 0.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -233,11 +221,11 @@ for {set k 0} {$k < 8} {incr k} {
 
 case error_worst_first {
     set transistor $ideal
-    lset transistor 0 1.5
+    lset transistor 1 [expr {45.0 + 1.5}]
     lset transistor 5 [expr {225.0 - 0.5}]
     lassign [tool model::phase_error $ideal $transistor] worst code
     expect_near  worst $worst 1.5 1e-9
-    expect_equal code  $code 0
+    expect_equal code  $code 1
 }
 
 case error_worst_last {
@@ -249,26 +237,23 @@ case error_worst_last {
     expect_equal code  $code 7
 }
 
+# Both are referred to code 0, so a common offset is no error, also when
+# it carries the phases across 360 degrees.
 case error_across_zero {
-    set model $ideal
-    lset model 0 359.5
+    set model [lmap phase $ideal {expr {fmod($phase + 350.0, 360.0)}}]
     set transistor $ideal
-    lset transistor 0 0.5
+    lset transistor 2 [expr {90.0 + 0.7}]
     lassign [tool model::phase_error $model $transistor] worst code
-    expect_near  worst $worst 1.0 1e-9
-    expect_equal code  $code 0
+    expect_near  worst $worst 0.7 1e-9
+    expect_equal code  $code 2
 }
 
-# A common offset is an error as it stands and none referred to code 0.
-case error_reference {
-    set model [lmap phase $ideal {expr {$phase + 30.0}}]
+# An error at code 0 moves every other code.
+case error_at_code0 {
     set transistor $ideal
-    lset transistor 3 [expr {135.0 + 0.8}]
-    lassign [tool model::phase_error $model $transistor] worst
-    expect_near worst $worst 30.0 1e-9
-    lassign [tool model::phase_error $model $transistor code0] worst code
-    expect_near  worst $worst 0.8 1e-9
-    expect_equal code  $code 3
+    lset transistor 0 -0.9
+    lassign [tool model::phase_error $ideal $transistor] worst
+    expect_near worst $worst 0.9 1e-9
 }
 
 case error_count {

@@ -10,9 +10,6 @@ source [file join [file dirname [file normalize [info script]]] bench_post.tcl]
 namespace eval model {
     variable pi [expr {acos(-1.0)}]
 
-    # A fitted pole must settle a code step to exp(-5) within the window.
-    variable settle_constants 5.0
-
     # The Q input must lie this close to quadrature with the I input, or
     # the two weights of a code can't be told apart.
     variable quadrature_limit 0.5
@@ -148,39 +145,32 @@ proc model::linearity {weights} {
     return [phase::linearity $phases]
 }
 
-# The one pole behind the summing node, as {tau reference lag}. Where a
-# pole lags the code-0 weights by the rest of the transistors' code-0 output
-# phase and still settles a code step within the window, it is fitted so and
-# phases are compared as they are. Otherwise its time constant is the delay
-# of that lag, and phases are compared referred to code 0.
-proc model::pole {output_phase weight_phase period settle} {
-    variable pi
-    variable settle_constants
-    if {$period <= 0.0 || $settle <= 0.0} {
-        fail "the clock period and the settling time must be positive"
+# The one pole behind the summing node, as {tau lag}. The output lags the
+# summing node by the code-0 output phase less the code-0 weights' phase.
+# That lag is mostly the delay of the limiting buffer, which one pole would
+# carry only with a fraction of the path's bandwidth and far slower code
+# steps, so tau is set to the delay of the lag and phases are compared
+# referred to code 0.
+proc model::pole {output_phase weight_phase period} {
+    if {$period <= 0.0} {
+        fail "the clock period must be positive"
     }
     set lag [phase::wrap [expr {$output_phase - $weight_phase}]]
-    if {$lag > 0.0 && $lag < 90.0} {
-        set tau [expr {tan($lag * $pi / 180.0) * $period / (2.0 * $pi)}]
-        if {$tau <= $settle / $settle_constants} {
-            return [list $tau absolute $lag]
-        }
-    }
     set delay [expr {($lag - 360.0 * floor($lag / 360.0)) / 360.0 * $period}]
     if {$delay <= 0.0} {
         fail "the output is in phase with the summing node, so no pole can be fitted"
     }
-    return [list $delay code0 $lag]
+    return [list $delay $lag]
 }
 
 # Worst distance between model and transistor phases over the codes, both
-# taken as they are or both referred to their code 0. Returns {degrees code}.
-proc model::phase_error {model transistor {reference absolute}} {
+# referred to their code 0. Returns {degrees code}.
+proc model::phase_error {model transistor} {
     if {[llength $model] != [llength $transistor] || [llength $model] < 2} {
         fail "model and transistors give [llength $model] and [llength $transistor] phases"
     }
-    set model_0 [expr {$reference eq "code0" ? [lindex $model 0] : 0.0}]
-    set transistor_0 [expr {$reference eq "code0" ? [lindex $transistor 0] : 0.0}]
+    set model_0 [lindex $model 0]
+    set transistor_0 [lindex $transistor 0]
     set worst -1.0
     set k 0
     foreach model_phase $model transistor_phase $transistor {
@@ -233,11 +223,7 @@ proc model::bench {} {
     lassign [fit_weights [file join $folder model_array.txt] $options] weights period
 
     # pole
-    lassign [pole [lindex $transistor_phases 0] [weight_phase [lindex $weights 0]] $period \
-                 [dict get $options settle]] tau reference lag
-    if {$reference eq "code0"} {
-        puts [format "note: the output lags the summing node by %.2f deg at code 0, which one pole settling within the window can't carry; the pole takes its delay and phases are referred to code 0" $lag]
-    }
+    lassign [pole [lindex $transistor_phases 0] [weight_phase [lindex $weights 0]] $period] tau lag
     set card [file join $folder model_card.spice]
     set channel [open $card w]
     puts $channel [card $weights $tau $vdd]
@@ -257,7 +243,8 @@ proc model::bench {} {
         incr k
     }
 
-    lassign [phase_error $model_phases $transistor_phases $reference] error error_code
+    lassign [phase_error $model_phases $transistor_phases] error error_code
+    set offset [phase::wrap [expr {[lindex $model_phases 0] - [lindex $transistor_phases 0]}]]
     set linearity [linearity $weights]
     print_figures [list \
         phase_error_deg  $error \
@@ -268,7 +255,7 @@ proc model::bench {} {
         inl_worst_code   [dict get $linearity inl_worst_code] \
         pole_ghz         [expr {1e-9 / (2.0 * $::model::pi * $tau)}] \
         pole_lag_deg     $lag \
-        referred_to_code0 [expr {$reference eq "code0"}] \
+        code0_offset_deg $offset \
         array_dnl_lsb    [dict get $transistor dnl_lsb] \
         array_inl_lsb    [dict get $transistor inl_lsb]]
 }
