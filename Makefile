@@ -125,6 +125,22 @@ build/model/rotator_model.osdi: model/rotator_model.va
 	$(OPENVAF) $< -o $@ > $(@D)/rotator_model.openvaf.log 2>&1 \
 	    || { cat $(@D)/rotator_model.openvaf.log; exit 1; }
 
+# The tracking runs take the model fitted by the model bench at typ.
+TRACKING := build/tracking
+
+.PHONY: tracking
+
+$(TRACKING)/tracking_loop.vvp: rtl/tracking_loop.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tracking_loop -o $@ $< 2> $(@D)/tracking_loop.iverilog.log \
+	    || { cat $(@D)/tracking_loop.iverilog.log; exit 1; }
+
+tracking: all $(TRACKING)/tracking_loop.vvp
+	signoff sim $(CONFIG) model --corner typ --samples 0 --out $(TRACKING)/fit
+	$(TCLSH) tools/tracking.tcl $(TRACKING)/fit/spec/model/typ/model_card.spice $(TRACKING) \
+	    > $(TRACKING)/results.txt || { cat $(TRACKING)/results.txt; exit 1; }
+	cat $(TRACKING)/results.txt
+
 # ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
@@ -132,6 +148,7 @@ build/model/rotator_model.osdi: model/rotator_model.va
 test:
 	$(TCLSH) tests/test_phase.tcl
 	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_tracking.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
