@@ -175,6 +175,20 @@ case worst_step_last {
     expect_equal inl_worst_code [dict get $result inl_worst_code] 31
 }
 
+case spread_worst_first {
+    set weights [weights_at [lrepeat 32 0.0]]
+    lset weights 0 {0.44 0.0}
+    lset weights 7 [lmap value [lindex $weights 7] {expr {0.8 * $value}}]
+    expect_near spread [tool model::spread $weights] [expr {20.0 * log10(0.44 / 0.32)}] 1e-9
+}
+
+case spread_worst_last {
+    set weights [weights_at [lrepeat 32 0.0]]
+    lset weights 3 [lmap value [lindex $weights 3] {expr {0.8 * $value}}]
+    lset weights 31 [lmap value [lindex $weights 31] {expr {1.1 * $value}}]
+    expect_near spread [tool model::spread $weights] [expr {20.0 * log10(1.1 / 0.8)}] 1e-9
+}
+
 case zero_weights {
     expect_error {both weights zero} {tool model::linearity [lreplace [weights_at [lrepeat 32 0.0]] 5 5 {0.0 0.0}]}
 }

@@ -145,6 +145,16 @@ proc model::linearity {weights} {
     return [phase::linearity $phases]
 }
 
+# largest over smallest weight amplitude, dB
+proc model::spread {weights} {
+    set amplitudes [lmap weight $weights {expr {hypot([lindex $weight 0], [lindex $weight 1])}}]
+    set smallest [tcl::mathfunc::min {*}$amplitudes]
+    if {$smallest <= 0.0} {
+        fail "a code has both weights zero, so the amplitude spread is undefined"
+    }
+    return [expr {20.0 * log10([tcl::mathfunc::max {*}$amplitudes] / $smallest)}]
+}
+
 # The one pole behind the summing node, as {tau lag}. The output lags the
 # summing node by the code-0 output phase less the code-0 weights' phase.
 # That lag is mostly the delay of the limiting buffer, which one pole would
@@ -253,11 +263,13 @@ proc model::bench {} {
         inl_lsb          [dict get $linearity inl_lsb] \
         dnl_worst_step   [dict get $linearity dnl_worst_step] \
         inl_worst_code   [dict get $linearity inl_worst_code] \
+        weight_spread_db [spread $weights] \
         pole_ghz         [expr {1e-9 / (2.0 * $::model::pi * $tau)}] \
         pole_lag_deg     $lag \
         code0_offset_deg $offset \
         array_dnl_lsb    [dict get $transistor dnl_lsb] \
-        array_inl_lsb    [dict get $transistor inl_lsb]]
+        array_inl_lsb    [dict get $transistor inl_lsb] \
+        array_spread_db  [dict get $transistor amplitude_spread_db]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

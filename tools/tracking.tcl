@@ -271,7 +271,9 @@ proc tracking::run {card folder} {
         foreach {figure value} $figures {
             puts [format "%s.%s = %.6g" $name $figure $value]
         }
-        puts "$name.held = $held"
+        if {$offset_ppm == 0} {
+            puts "$name.held = $held"
+        }
     }
 }
 
