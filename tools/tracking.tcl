@@ -242,10 +242,14 @@ proc tracking::run {card folder} {
         puts $channel [join [list [lindex $body 0] ".include $card" {*}[lrange $body 1 end]] \n]
         close $channel
 
-        # each run in its own folder, as ngspice writes tracking.txt
+        # each run in its own folder, as ngspice writes tracking.txt, on one
+        # thread as the sign-off runs are
         set place [file join $folder $name]
         file mkdir $place
         file delete -force [file join $place tracking.txt]
+        set channel [open [file join $place .spiceinit] w]
+        puts $channel "set num_threads=1"
+        close $channel
         set log [file join $folder $name.log]
         cd $place
         set start [clock milliseconds]
