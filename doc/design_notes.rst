@@ -758,7 +758,191 @@ Each failure below was met on the way, with its cause and the fix.
     gave 0.549 LSB of rising-edge DNL (section 6). Both are 0.15 ns, which
     cost 11% of the output swing.
 
-13 Open items
+41. The first model bench stopped at code 23 of the model run with one whole
+    ref period in the window. The sweep's windows start and end exactly on
+    ref crossings, and on the model run's 2 ps grid the interpolated crossing
+    fell outside the window. The model deck's windows open 10 ps early.
+42. The pole was first fitted so that the model's code-0 output phase equals
+    the transistors'. The output lags the summing node by 85.4 degrees at
+    typ, which needs a 0.39 ns pole (0.41 GHz) that does not settle a code
+    step in the 0.8 ns window, 95.4 degrees at slow, which no single pole
+    reaches, and 75.4 degrees at fast, which gave a 1.3 GHz pole, lower
+    than at typ. The lag is mostly the delay of the limiting output buffer,
+    so the pole takes that delay as its time constant and phases are
+    compared referred to code 0 (section 13).
+43. OpenVAF rejects array parameters, so the model's 64 weights are named
+    parameters (wi0 to wi31, wq0 to wq31).
+
+13 Model and tracking loop
+==========================
+
+The Verilog-A model rotator_model forms the differential output from the I
+and Q inputs with code-dependent weights and one pole:
+
+.. math::
+
+   s = w_I(c)\,v_I + w_Q(c)\,v_Q, \qquad
+   \tau \frac{dy}{dt} + y = s, \qquad
+   v_{out,p} - v_{out,n} = g\,y
+
+The outputs sit around the common mode vcm. Each of the five code inputs is
+turned into a smooth bit by a tanh of 20 mV width around half of vcode, and
+the weights are the multilinear blend of the 32 table entries over these
+bits, so the model holds no event. OpenVAF compiles it to an OSDI file
+(``make model``, part of ``make all``). The model deck loads that file by its
+own ``pre_osdi`` line, so no other deck of the configuration loads it and
+the configuration keeps no ``[spice] osdi`` entry.
+
+The model bench fits the model at each corner. It runs the extracted array
+between its schematic buffers, bias and reference, with the sweep's clocks,
+control drivers and code steps (1.4 ns a code, 0.8 ns of settling), and saves
+both inputs, the summing node and the output. The sweep deck itself includes
+the schematic array, so the bench has a copy without it. With S, I and Q the
+fundamentals of the summing node and the two inputs over the whole periods of
+a code's window, the weights of that code are
+
+.. math::
+
+   w_Q = \frac{\mathrm{Im}(S/I)}{\mathrm{Im}(Q/I)}, \qquad
+   w_I = \mathrm{Re}(S/I) - w_Q\,\mathrm{Re}(Q/I)
+
+The model's DNL and INL are taken from the phases atan2(wQ, wI) of the 32
+pairs, with the step from code 31 to 0 and INL referred to code 0. The
+fitted card is then run as a transient of the compiled model with the same
+clocks and the code as five voltage steps, and its output phase is measured
+for every code by the same tool as the transistors'.
+
+The output lags the summing node by 75 to 95 degrees at code 0, the delay
+of the pre-amplifier and the limiting stage (42 to 53 ps). One pole would
+carry that lag only with a corner of 0.4 to 1.3 GHz, far below the path's
+bandwidth, and not at all at slow (section 12, item 42). The pole therefore
+takes that delay as its time constant, and the model and transistor phases
+are compared with both referred to code 0. The model's code-0 output phase
+sits 23 to 36 degrees ahead of the transistors'.
+
+The table gives the model bench at each corner, from ``signoff sim`` of the
+model bench. Model figures come from the fitted weights and from the model
+run, array figures from the transistor run of the same bench (extracted array
+between schematic buffers, nominal devices). CPU time is the wall time of the
+single-thread run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typ
+     - fast
+   * - Model DNL from the weights (LSB)
+     - 0.302
+     - 0.302
+     - 0.299
+   * - Model INL from the weights (LSB)
+     - 0.167
+     - 0.168
+     - 0.170
+   * - Model weight amplitude spread (dB)
+     - 0.702
+     - 0.696
+     - 0.692
+   * - Worst model phase error against the array, referred to code 0 (deg)
+     - 0.60 (code 9)
+     - 0.47 (code 25)
+     - 0.42 (code 17)
+   * - Output lag behind the summing node at code 0 (deg)
+     - 95.4
+     - 85.4
+     - 75.4
+   * - Model pole (GHz)
+     - 3.00
+     - 3.36
+     - 3.80
+   * - Array output DNL, rising edges (LSB)
+     - 0.353
+     - 0.358
+     - 0.318
+   * - Array output INL (LSB)
+     - 0.204
+     - 0.204
+     - 0.187
+   * - Array summing-node amplitude spread (dB)
+     - 0.701
+     - 0.696
+     - 0.692
+   * - CPU time of the bench (min)
+     - 1.5 to 1.9
+     - 1.6 to 2.0
+     - 1.2 to 1.3
+
+The model's DNL sits 0.02 to 0.06 LSB below that of the array output,
+because the output buffer adds a small code-dependent phase that the weights
+at the summing node do not hold. The worst phase error stays within 0.60
+degrees against the 2 degrees of the specification. The rows model_dnl and
+model_inl hold the model's figures at every corner.
+
+The planted fault array_group_on_wrong_control exchanges en0 and en1 at the
+array instance of rotator_core. ``signoff sim`` of the model bench at typ on
+a patched copy gave a model DNL of 1.025 LSB, so model_dnl failed, with
+0.523 LSB of INL and the model still within 0.58 degrees of the transistors.
+The other corners were not run with the fault.
+
+``make tracking`` fits the model at typ through the model bench and runs the
+fitted model in a bang-bang loop, in two decks. The loop logic
+(tracking_loop, SystemVerilog in Icarus through d_cosim) samples the
+reference on every rising output edge, brings that late or early bit into
+the 625 MHz domain through two flip-flops and adds it to an up/down
+accumulator, which moves the code by one when it reaches 4 or -4. The
+reference is a 150 mV sine. It runs 100 ppm fast against the 5 GHz clocks in
+the offset run and 100 degrees ahead of the I clock in the hold run. The
+loop starts from code 0 after a reset of 6.4 ns, and every figure below is
+taken from 0.2 us on. Phase errors are the times between each rising output
+edge and the nearest rising reference edge, and a cycle slip is a jump of
+that error by more than half a period.
+
+The table gives both runs (model fitted at typ, ``make tracking``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Offset, 100 ppm
+     - Hold
+   * - Measured time (us)
+     - 4.0
+     - 1.0
+   * - Mean code slope (codes per us)
+     - -16.02 (16.00 expected)
+     - none
+   * - Code cycles over the run
+     - 2.56
+     - none
+   * - Codes held at the end
+     - every code
+     - 8 and 9
+   * - Phase error, peak (ps)
+     - 11.0
+     - 4.3
+   * - Phase error, rms (ps)
+     - 4.5
+     - 3.7
+   * - Phase error, mean (ps)
+     - -1.9
+     - -0.6
+   * - Cycle slips
+     - 0
+     - 0
+   * - ngspice time (s)
+     - 68
+     - 17
+
+The loop reached code 15 from code 0 within 0.13 us and then followed the
+offset at its mean slope within 0.2%, one code cycle every 2.0 us, with no
+slip. At a fixed phase the code dithers between two neighbouring codes, the
+least a bang-bang loop can do. The model and its clocks carry no noise, so
+the dither and the phase error come from the loop's code steps and latency
+alone.
+
+14 Open items
 =============
 
 The items below were found and are left open.

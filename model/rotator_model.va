@@ -2,7 +2,6 @@
 // rotator_model.va  behavioural signal path of the phase rotator
 // ----------------------------------------------------------------------------
 
-`include "constants.vams"
 `include "disciplines.vams"
 
 // Share of table entry c in the blend, from the five smooth code bits
