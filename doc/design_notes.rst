@@ -899,7 +899,8 @@ taken from 0.2 us on. Phase errors are the times between each rising output
 edge and the nearest rising reference edge, and a cycle slip is a jump of
 that error by more than half a period.
 
-The table gives both runs (model fitted at typ, ``make tracking``).
+The table gives both runs (model fitted at typ, ``make tracking``, run twice
+with the same figures). The whole target took 2.5 to 3.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -931,9 +932,9 @@ The table gives both runs (model fitted at typ, ``make tracking``).
    * - Cycle slips
      - 0
      - 0
-   * - ngspice time (s)
-     - 68
-     - 17
+   * - ngspice time, one thread (s)
+     - 41 to 68
+     - 13 to 17
 
 The loop reached code 15 from code 0 within 0.13 us and then followed the
 offset at its mean slope within 0.2%, one code cycle every 2.0 us, with no
