@@ -11,6 +11,7 @@ CELLS_V  := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 YOSYS    ?= yosys
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
+OPENVAF  ?= openvaf
 
 LOGIC    := build/logic
 CONFIG   := signoff/rotator.toml
@@ -18,7 +19,7 @@ CONFIG   := signoff/rotator.toml
 .DELETE_ON_ERROR:
 .PHONY: all logic pattern test rotate sweep signoff clean clean-logic
 
-all: logic pattern layout
+all: logic pattern layout model
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -129,12 +130,43 @@ doc/rotator_array_layout.png: $(ARRAY) layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+
+model: build/model/rotator_model.osdi
+
+build/model/rotator_model.osdi: model/rotator_model.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@ > $(@D)/rotator_model.openvaf.log 2>&1 \
+	    || { cat $(@D)/rotator_model.openvaf.log; exit 1; }
+
+# The tracking runs take the model fitted by the model bench at typ.
+TRACKING := build/tracking
+
+.PHONY: tracking
+
+$(TRACKING)/tracking_loop.vvp: benches/tracking_loop.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tracking_loop -o $@ $< 2> $(@D)/tracking_loop.iverilog.log \
+	    || { cat $(@D)/tracking_loop.iverilog.log; exit 1; }
+
+tracking: all $(TRACKING)/tracking_loop.vvp
+	signoff sim $(CONFIG) model --corner typ --samples 0 --out $(TRACKING)/fit
+	$(TCLSH) tools/tracking.tcl $(TRACKING)/fit/spec/model/typ/model_card.spice $(TRACKING) \
+	    > $(TRACKING)/results.txt || { cat $(TRACKING)/results.txt; exit 1; }
+	cat $(TRACKING)/results.txt
+
+# ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
 
 test:
 	$(TCLSH) tests/test_phase.tcl
 	$(TCLSH) tests/test_spice_netlist.tcl
+	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_tracking.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
