@@ -117,6 +117,7 @@ doc/rotator_array_layout.png: $(ARRAY) layout/plot.py
 
 test:
 	$(TCLSH) tests/test_phase.tcl
+	$(TCLSH) tests/test_jitter.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
@@ -133,3 +134,81 @@ signoff: all
 
 clean: clean-logic
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet-tables plots sensitivity sensitivity-runs noise
+
+SIGNOFF_RUN := build/signoff/rotator/spec
+SENSITIVITY := build/sensitivity
+
+# Tables from the last sign-off run, which signoff run leaves in
+# build/signoff/rotator. The jitter table comes from that run once it holds
+# the noise bench, and from make noise until then.
+DATASHEET_TABLES := doc/results_table.rst doc/power_table.rst doc/wake_table.rst doc/output_table.rst
+
+datasheet-tables: $(DATASHEET_TABLES) $(if $(wildcard $(SIGNOFF_RUN)/noise),jitter-table-signoff)
+
+doc/results_table.rst: $(SIGNOFF_RUN)/values.csv tools/results_table.tcl $(CONFIG) signoff/pending
+	$(TCLSH) tools/results_table.tcl $(CONFIG) $(SIGNOFF_RUN)/values.csv $@
+
+doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results_table.tcl
+	$(TCLSH) tools/figure_tables.tcl $* $(SIGNOFF_RUN) $@
+
+.PHONY: jitter-table-signoff
+jitter-table-signoff:
+	$(TCLSH) tools/figure_tables.tcl jitter $(SIGNOFF_RUN) doc/jitter_table.rst
+
+# Plotting needs matplotlib, installed into a venv of its own.
+PLOT_VENV := build/plot_venv
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+
+plots: $(PLOT_VENV)/bin/python doc/rotator_array_layout.png tools/plots.py
+	$(PLOT_VENV)/bin/python tools/plots.py $(SIGNOFF_RUN) doc
+
+# Input sensitivity: the sweep bench at typ and slow with each clock error
+# alone, two runs at a time. signoff sim exits 1 on a missed row, which the
+# unmet output swing always is, so only that exit passes, and the table
+# then needs every figure in every run's post.log. At 4 and 4.5 GHz a 0.6 ns window holds fewer
+# than the two whole periods that the phase measurement needs, so those
+# points lengthen the code step to 1.6 ns and keep the 0.8 ns settling.
+SENSITIVITY_CORNERS := typ slow
+SENSITIVITY_POINTS  := nominal quad_error:-6 quad_error:-3 quad_error:3 quad_error:6 \
+                       q_gain:0.8 q_gain:0.9 q_gain:1.1 q_gain:1.2 \
+                       freq:4g freq:4.5g freq:5.5g freq:6g
+
+sensitivity_name = $(subst :,_,$(1))
+sensitivity_at   = $(if $(filter-out nominal,$(1)),--at $(subst :,=,$(1))) \
+                   $(if $(filter freq:4g freq:4.5g,$(1)),--at step=1.6n)
+
+define sensitivity_run
+$(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).log: benches/sweep.sp benches/clocks.spice | logic pattern layout
+	mkdir -p $(SENSITIVITY)/$(1)
+	signoff sim $(CONFIG) sweep --corner $(1) --samples 0 -j 1 $(call sensitivity_at,$(2)) \
+	    --out $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)) > $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).signoff.log 2>&1 \
+	    || grep -q "^row .*, missed on the schematic" $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).signoff.log
+	cp $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2))/spec/sweep/*/post.log $$@
+endef
+$(foreach corner,$(SENSITIVITY_CORNERS),$(foreach point,$(SENSITIVITY_POINTS), \
+    $(eval $(call sensitivity_run,$(corner),$(point)))))
+
+SENSITIVITY_LOGS := $(foreach corner,$(SENSITIVITY_CORNERS), \
+                      $(foreach point,$(SENSITIVITY_POINTS),$(SENSITIVITY)/$(corner)/$(call sensitivity_name,$(point)).log))
+
+sensitivity-runs: $(SENSITIVITY_LOGS)
+
+sensitivity: all
+	$(MAKE) -j2 sensitivity-runs
+	$(TCLSH) tools/sensitivity_table.tcl $(SENSITIVITY) doc/sensitivity_table.rst \
+	    "$(SENSITIVITY_CORNERS)" "$(SENSITIVITY_POINTS)"
+
+# Summing-node noise and the added jitter at each corner
+noise: all
+	signoff sim $(CONFIG) noise --corner typ,slow,fast --samples 0 -j 2 --out build/noise
+	$(TCLSH) tools/figure_tables.tcl jitter build/noise/spec doc/jitter_table.rst
+	cat doc/jitter_table.rst
