@@ -118,6 +118,7 @@ doc/rotator_array_layout.png: $(ARRAY) layout/plot.py
 test:
 	$(TCLSH) tests/test_phase.tcl
 	$(TCLSH) tests/test_jitter.tcl
+	$(TCLSH) tests/test_tables.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.

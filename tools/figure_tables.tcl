@@ -89,7 +89,7 @@ proc tables::power {run output} {
              [format %.0f%% [expr {100.0 * $macro / $total}]]] \
         [list "Code logic, kit transistors" typ "[results::figure $logic] mA" \
              [format %.1f%% [expr {100.0 * $logic / $total}]]] \
-        [list "Power-down supply current" fast "[results::figure [value $values powerdown_current fast]] uA" --]]
+        [list "Power-down supply current" fast "[results::figure [value $values powerdown_current fast]] uA" ""]]
     write $output "$run (rotate and powerdown benches)" $rows
 }
 
@@ -132,12 +132,12 @@ proc tables::output {run output} {
         set over [llength [lmap duty $duties {expr {[lindex $duty 0] > 3.6 ? 1 : [continue]}}]]
         lappend rows \
             [list "$corner, [llength $peaks] samples, worst" \
-                 "[results::figure [lindex $peaks 0 0]] V (sample [lindex $peaks 0 1])" -- \
-                 "[results::figure [lindex $duties end 0]] deg (sample [lindex $duties end 1])" --] \
+                 "[results::figure [lindex $peaks 0 0]] V (sample [lindex $peaks 0 1])" "" \
+                 "[results::figure [lindex $duties end 0]] deg (sample [lindex $duties end 1])" ""] \
             [list "$corner, [llength $peaks] samples, best" \
-                 "[results::figure [lindex $peaks end 0]] V (sample [lindex $peaks end 1])" -- \
-                 "[results::figure [lindex $duties 0 0]] deg (sample [lindex $duties 0 1])" --] \
-            [list "$corner, samples over 3.6 deg" -- -- "$over of [llength $duties]" --]
+                 "[results::figure [lindex $peaks end 0]] V (sample [lindex $peaks end 1])" "" \
+                 "[results::figure [lindex $duties 0 0]] deg (sample [lindex $duties 0 1])" ""] \
+            [list "$corner, samples over 3.6 deg" "" "" "$over of [llength $duties]" ""]
     }
     write $output "$run (sweep bench)" $rows
 }

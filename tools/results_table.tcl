@@ -392,7 +392,7 @@ proc results::write_table {rows config_path values_path output} {
         "" $rule]
     foreach row $rows index [lsearch -all $rows *] {
         set cells [lmap cell $row width $widths {
-            format %-*s $width [expr {$cell eq "" ? "--" : $cell}]
+            format %-*s $width $cell
         }]
         lappend lines [string trimright [join $cells "  "]]
         if {$index == 0} {

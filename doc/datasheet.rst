@@ -1,0 +1,316 @@
+=====================================
+Phase rotator datasheet
+=====================================
+
+1 Design
+========
+
+The macro is a 5-bit CML clock phase rotator on IHP SG13G2 for the
+clock-and-data-recovery loop of a 10 Gb/s optical receiver. It takes 5 GHz I
+and Q clocks and gives one 5 GHz clock whose phase is set by a 5-bit code in
+32 steps of 11.25 degrees (6.25 ps). Every device is sg13_lv on one supply.
+Power-down turns off every tail and the reference, and the macro wakes at the
+code-0 phase.
+
+The output is the weighted sum of the two clocks. A weighting array of 56
+source-coupled unit pairs, arranged as four polarity groups (+I, -I, +Q, -Q)
+of 14 units, steers current into one resistively loaded summing node. Each
+polarity group is split into switch groups of 1, 2, 3 and 8 units with one
+tail-switch control each, so the array has 16 controls. Every code turns on
+exactly 26 units. A unit that is not needed for the weight is turned on in
+the opposite-phase group, where it cancels one unit of the wanted group, so
+the summing node carries the same current and sits at the same common mode at
+every code without dummy switches. The I and Q buffers see 12 to 14 on units
+each at every code, so their delay does not move with the code.
+
+The summing node is AC-coupled into the output buffer, so the DC that the
+unit pairs' offsets put on it does not move the output crossings. All errors
+are untrimmed.
+
+2 Function and block diagram
+============================
+
+The I and Q clocks enter two identical resistively loaded CML input
+buffers, which drive the +I and -I groups and the +Q and -Q groups of the
+array. The drains of every unit meet at the summing node (sum_p, sum_n),
+loaded by one rppd resistor a side. The output buffer couples the summing node
+through a MIM capacitor into a pre-amplifier, and a second coupling drives a
+resistively loaded CML output stage into the out_p and out_n pins.
+
+A self-biased beta-multiplier reference with a start-up circuit feeds a bias
+block, in which an amplifier forces the voltage across a replica rppd load and
+cascoded mirrors copy the resulting current to the tail lines of the buffers
+and the array. The tail currents therefore follow the load resistors over
+the corners.
+
+The code logic on sg13g2_stdcell registers the code in 5 flip-flops on
+code_clk, decodes it and registers the 16 controls again, so every control
+changes on one clock edge and the array never sees an intermediate code.
+Each control has a driver sized to its load of 1, 2, 3 or 8 tail switches.
+While pd is asserted, every flip-flop is held in reset at the code-0 pattern
+and the 16 controls are forced low. code_clk is stopped at the pin by one
+NAND gate whose other input is the inverse of pd.
+
+3 Ports
+=======
+
+The macro has the ports below. code0 to code4, code_clk and pd are CMOS
+levels on vdd.
+
+=================  =========  ===================================================================
+Port               Direction  Description
+=================  =========  ===================================================================
+vdd, vss           supply     1.20 V nominal, 1.08 to 1.32 V
+clk_i_p, clk_i_n   input      5 GHz I clock, 300 mV peak-to-peak differential, common mode
+                              vdd - 0.10 V, from 50 ohm per side
+clk_q_p, clk_q_n   input      as I, lagging it by 90 degrees
+out_p, out_n       output     rotated 5 GHz clock, CML, loaded by 50 fF per side
+code0 to code4     input      phase code, sampled on the rising edge of code_clk
+code_clk           input      625 MHz register clock
+pd                 input      power-down, active high, asynchronous
+=================  =========  ===================================================================
+
+Code k lags code 0 by k x 11.25 degrees. The output phase is that of
+out_p - out_n referred to clk_i_p - clk_i_n, and amplitude is taken at the
+summing node, before the limiting output buffer.
+
+4 Operating conditions
+======================
+
+The macro is specified over the conditions below. The testbenches drive the
+clocks as sines from 50 ohm, the code, code_clk and pd from kit inverters on
+a separate bench supply, and load each output with 50 fF.
+
+==========================  ==================================================
+Condition                   Value
+==========================  ==================================================
+Supply vdd                  1.08 to 1.32 V, 1.20 V nominal
+Temperature                 -40 to 105 C
+I and Q clocks              5 GHz, 300 mV peak-to-peak differential, common
+                            mode vdd - 0.10 V, 50 ohm per side
+code_clk                    625 MHz
+Output load                 50 fF per side
+==========================  ==================================================
+
+Sign-off runs every bench at three corners, given in the next table. Mismatch
+is run with 16 fixed-seed samples at the slow corner.
+
+======  =======  ======  ===========  ==================================
+Corner  Process  vdd     Temperature  Resistors, capacitors, bipolars
+======  =======  ======  ===========  ==================================
+typ     tt       1.20 V  27 C         typical
+slow    ss       1.08 V  -40 C        wcs
+fast    ff       1.32 V  105 C        bcs
+======  =======  ======  ===========  ==================================
+
+5 Results
+=========
+
+The table gives every row of the sign-off configuration, the specification's
+rows first and the project's own rows after them, from the last CI sign-off
+run (``signoff run signoff/rotator.toml``). A figure is the worst at each
+corner that its row names, and the margin is taken from the worst figure of
+the row. The worst sample column gives, for every figure of the sweep bench,
+the worst of the 16 mismatch samples at slow, whichever row judges it. Rows
+marked pending stand in signoff/pending with their reason.
+
+signoff reports every figure of the models configuration as "on the
+schematic". The source column is therefore decided from the benches. The
+array is the one block with a layout key in the configuration, so signoff
+simulates its extracted netlist (capacitance only) wherever a bench holds
+it. A figure is marked "extracted array" when a top-level instance of its
+deck reaches rotator_array through the subcircuits that the deck includes
+(sweep, wake and powerdown through rotator_core, rotate through the macro).
+The rotate bench is a command that lists rotator_array in its cell key, and
+its logic current comes from a second deck that holds the code logic alone
+as kit transistors, so that row is marked "schematic". The reference and
+bias_loop benches hold no array.
+
+.. include:: results_table.rst
+
+The phase error of every code at each corner and in the mismatch samples is
+plotted below, referred to code 0. The mismatch samples spread the error of
+the odd codes, where the 8-unit groups switch.
+
+.. figure:: phase_error.png
+
+   INL of the rising output edge against code at typ, slow and fast, and in
+   the 16 mismatch samples at slow. Sweep bench of the CI sign-off run,
+   extracted array between schematic blocks. Made by ``make plots``.
+
+The summing-node amplitude of every code at each corner is plotted below. The
+pattern repeats every octant, because the weights of codes 5 to 7 mirror
+codes 3 to 1 with I and Q exchanged.
+
+.. figure:: amplitude.png
+
+   Fundamental of sum_p - sum_n at 5 GHz against code. Sweep bench of the CI
+   sign-off run, extracted array between schematic blocks. Made by
+   ``make plots``.
+
+6 Wake
+======
+
+While pd is high, the reference and every tail are off, every flip-flop of the
+code logic is held in reset at the code-0 pattern and every control is low.
+The clocks keep running. When pd falls, a two-stage synchronizer releases
+the register, the reference starts and the bias lines charge, the code-0
+units carry their tail currents again, and the summing node and the output
+buffer settle. A short first code_clk pulse after the release reaches only the
+synchronizer and flip-flops that it still holds in reset.
+
+The wake bench runs the whole macro (logic in Icarus through d_cosim behind
+transistor-level control drivers) and releases pd with the code held at 0.
+It measures the output phase and the summing-node amplitude over one clock
+period ending 50 ns after the release, against the mean of 90 to 100 ns, and
+counts the controls that differ from the code-0 pattern 1 ns after the
+release. The table gives the figures of the CI sign-off run, extracted array.
+
+.. include:: wake_table.rst
+
+The waveform at typ is plotted below. The summing node carries signal once
+the reference and bias have started, and the output stage reaches its full
+swing later, as its couplings settle.
+
+.. figure:: wake.png
+
+   out_p - out_n and sum_p - sum_n after pd release at code 0, typ, with the
+   onset enlarged. Wake bench of the CI sign-off run, extracted array between
+   schematic blocks. Made by ``make plots``.
+
+7 Power
+=======
+
+The active current is taken at typ while the rotate bench ramps the code
+through all 32 codes at 625 MHz. The rotate deck runs the logic in Icarus,
+which draws nothing from vdd, so the logic is run again as kit transistors
+through the same ramp, and its current is added. The power-down current is
+taken at fast with every clock running, averaged over whole code_clk periods,
+with every logic cell as transistors. The table gives the figures of the CI
+sign-off run.
+
+.. include:: power_table.rst
+
+8 Output and duty-cycle error
+=============================
+
+The output buffer is meant to limit, so that the amplitude variation of
+codes and corners does not reach the samplers. The project's own
+output_swing row asks for at least 0.2 V peak differential between out_p and
+out_n at the weakest code, at every corner. This row is not met at any corner
+and stands in signoff/pending. The buffer reaches a gain of about 2 at 5 GHz,
+where about 3.8 would be needed with the extracted array, and three attempts
+to raise it are recorded in the design notes (section 9). The output
+therefore still carries the amplitude pattern of the codes.
+
+The receiver samples on both edges, so the falling edges are judged for DNL
+as well, and the duty-cycle error (the worst distance of the rising-to-falling
+edge spacing from 180 degrees over the codes) is printed by two stretch rows
+of 3.6 degrees that gate nothing. Nominally it stays small. In the mismatch
+samples the output stage's own offset passes through it linearly, because
+the stage does not limit, and the error grows by an order of magnitude. It is
+the same at every code, so it does not move DNL. The table gives the output
+swing and the duty-cycle error of the sweep bench at each corner and over the
+mismatch samples, from the CI sign-off run with the extracted array.
+
+.. include:: output_table.rst
+
+9 Input sensitivity
+===================
+
+The polyphase quadrature generator ahead of the macro will leave quadrature
+error and amplitude imbalance on its clocks. The bench clocks take three
+parameters for this: ``quad_error`` (degrees, Q late when positive),
+``q_gain`` (Q amplitude relative to I) and ``freq``. Their defaults leave
+every bench exactly as it was. A sweep run at typ with the parameters in
+place (``signoff sim`` of the sweep bench, extracted array) printed every
+figure of its post-processing log identical to the typ sweep of the CI
+sign-off run, to the last printed digit.
+
+``make sensitivity`` runs the sweep bench at typ and slow with one parameter
+moved at a time, through ``signoff sim`` with ``--at NAME=VALUE``, which
+sets the parameter in the deck. The phase measurement needs two whole
+periods of the I clock in each code's window. The window of 0.6 ns holds that
+from 5 GHz up, but not at 4 and 4.5 GHz, so those runs step the code every
+1.6 ns in place of 1.4 ns and keep the 0.8 ns of settling. The table gives
+DNL and INL in LSB and the amplitude spread in dB (extracted array).
+
+.. include:: sensitivity_table.rst
+
+10 Jitter estimate
+==================
+
+The noise that the core adds to the output crossings is estimated from
+``.noise`` at the summing node, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The figures are an
+estimate and not a measurement of jitter.
+
+The noise bench holds the analog core at its operating point with the
+controls of one code driven through the macro's own control drivers. The
+output noise of sum_p - sum_n is integrated from 1 MHz to 20 GHz, which
+covers the summing node's pole near 5 GHz. For the main figures every
+clock input is held at its common mode, where a crossing lies, so every
+pair of the array is balanced. The same bench then runs a short transient
+with the 5 GHz clocks and takes the mean slope of sum_p - sum_n at its zero
+crossings from 2 to 3 ns. The added jitter is the integrated noise over the
+slope, in fs rms, for code 0 and for code 23, the weakest code at every
+corner. A third run holds code 0 at its own crossing, with I at its common
+mode and Q at its peak, where the Q pairs are fully steered and their tail
+noise appears across the summing node. The noise of the output buffer
+itself is not included.
+
+The kit's poly resistors (rppd, the r3_cmc model) make both thermal and
+1/f noise in ``.noise``. Their share is the sum of the noise powers of every
+r3_cmc source in ngspice's per-device summary over the total, and the sum of
+every device's sources is checked against the total within 1%. The table
+gives the figures of ``make noise`` (``signoff sim`` of the noise bench at
+the three corners, extracted array between schematic blocks).
+
+.. include:: jitter_table.rst
+
+11 Verilog-A model
+==================
+
+The Verilog-A model forms the output from the I and Q inputs with
+code-dependent weights and one pole, without events. Its weights and pole are
+fitted from array simulations at the same corner by the model bench, which
+also compares the model's phase with the transistors at every code at typ
+(row model_agreement). The model runs the long code ramps of a tracking loop.
+
+12 Code logic
+=============
+
+The code logic is verified by its self-checking testbench (row logic_bench),
+an Icarus reset test that fails on any unknown output (row logic_reset), and
+the kit's OpenROAD flow at slow and fast with a 5% derate (rows
+flow_violations, setup and hold slack at slow and fast). Its current in
+active use and in power-down is part of the power table.
+
+13 Views
+========
+
+The macro is delivered as the views below.
+
+============================  ============================================  ==================================
+View                          Files                                         Made by
+============================  ============================================  ==================================
+Analog blocks, SPICE          spice/rotator_reference.spice,                hand-written
+                              spice/rotator_bias.spice,
+                              spice/rotator_input_buffer.spice,
+                              spice/rotator_array.spice,
+                              spice/rotator_output_buffer.spice
+Core and macro, SPICE         spice/rotator.spice (rotator_core, rotator)   hand-written
+Array layout                  layout/rotator_array.tcl                      hand-written Magic Tcl on the
+                                                                            kit's device generators
+Array GDS                     build/layout/rotator_array.gds                ``make layout``
+Array extracted netlist       build/signoff/rotator/cells/rotator_array     signoff (capacitance only)
+Code logic, RTL               rtl/rotator_logic.sv, rtl/rotator_drivers.sv  hand-written SystemVerilog
+Code logic, gate netlist      build/logic/rotator_logic.v and .spice        ``make logic`` (Yosys)
+Code logic, d_cosim view      spice/rotator_logic_cosim.spice,              hand-written, with the gate
+                              rtl/rotator_logic_cosim.v                     netlist compiled by Icarus
+Behavioural model             Verilog-A model and its model bench           fitted by the model bench
+Testbenches                   benches/, one deck a bench, with their        hand-written ngspice decks
+                              shared clock and ramp sources
+Sign-off configuration        signoff/rotator.toml,                         hand-written
+                              signoff/rotator_array.toml
+============================  ============================================  ==================================

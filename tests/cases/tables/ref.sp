@@ -1,0 +1,3 @@
+ref: a buffer alone
+xbuf in out unit_buffer
+.end
