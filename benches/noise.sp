@@ -87,7 +87,10 @@ set wr_vecnames
 compose pattern0  values 1 1 1 1 0 0 0 0 1 1 1 0 1 1 1 0
 compose pattern23 values 0 1 1 0 0 0 0 1 0 0 0 0 0 1 1 1
 
-* summing node at 5 GHz, slope at its crossings
+* Summing node at 5 GHz for its slope at the crossings. Code 0 at its own
+* crossing holds I at the common mode and Q at its peak, which is the
+* operating point of the sine sources at time zero.
+alter vip ac = 1
 foreach code 0 23
   if $code = 0
     let word = pattern0
@@ -101,14 +104,17 @@ foreach code 0 23
   tran 5p $&slope_to 0 5p
   let sum = v(xdut.sum_p) - v(xdut.sum_n)
   wrdata sum_code{$code}.txt sum
+
+  if $code = 0
+    op
+    let clock_i = v(clk_i_p) - v(clk_i_n)
+    let clock_q = v(clk_q_p) - v(clk_q_n)
+    echo "code 0 at its crossing: clock inputs I $&clock_i V, Q $&clock_q V"
+    noise v(xdut.sum_p, xdut.sum_n) vip dec 20 $&fstart $&fstop 1
+    print all > noise_code0_qpeak.log
+  end
 end
 echo "--from $&slope_from --to $&slope_to" > noise.window
-
-* Code 0 at its own crossing holds I at the common mode and Q at its peak,
-* which is the operating point of the sine sources at time zero.
-alter vip ac = 1
-noise v(xdut.sum_p, xdut.sum_n) vip dec 20 $&fstart $&fstop 1
-print all > noise_code0_qpeak.log
 
 * every clock input at its common mode
 alterparam swing = 0
@@ -126,7 +132,9 @@ foreach code 0 23
   end
   op
   let op_current_ma = -1000 * i(vdd)
-  echo "code {$code} with the clocks at their common mode: supply $&op_current_ma mA"
+  let clock_i = v(clk_i_p) - v(clk_i_n)
+  let clock_q = v(clk_q_p) - v(clk_q_n)
+  echo "code {$code} at the common mode: clock inputs I $&clock_i V, Q $&clock_q V, supply $&op_current_ma mA"
   noise v(xdut.sum_p, xdut.sum_n) vip dec 20 $&fstart $&fstop 1
   print all > noise_code{$code}.log
 end

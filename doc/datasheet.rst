@@ -129,8 +129,9 @@ bias_loop benches hold no array.
 .. include:: results_table.rst
 
 The phase error of every code at each corner and in the mismatch samples is
-plotted below, referred to code 0. The mismatch samples spread the error of
-the odd codes, where the 8-unit groups switch.
+plotted below, referred to code 0. The pattern of the error repeats in every
+octant and comes from the quantized weights of the code table, and it hardly
+moves with the corner.
 
 .. figure:: phase_error.png
 
@@ -231,11 +232,23 @@ sign-off run, to the last printed digit.
 moved at a time, through ``signoff sim`` with ``--at NAME=VALUE``, which
 sets the parameter in the deck. The phase measurement needs two whole
 periods of the I clock in each code's window. The window of 0.6 ns holds that
-from 5 GHz up, but not at 4 and 4.5 GHz, so those runs step the code every
-1.6 ns in place of 1.4 ns and keep the 0.8 ns of settling. The table gives
-DNL and INL in LSB and the amplitude spread in dB (extracted array).
+from 5 GHz up, but not at 4 and 4.5 GHz (at 4 GHz with the 1.4 ns step the
+measurement stops at code 0 with one whole period in its window), so those
+runs step the code every 1.6 ns in place of 1.4 ns and keep the 0.8 ns of
+settling. The table gives DNL and INL in LSB and the amplitude spread in dB
+(extracted array between schematic blocks).
 
 .. include:: sensitivity_table.rst
+
+The amplitude spread is the figure that the clocks limit first. At typ a
+quadrature error of 3 degrees either way takes the spread to the 1 dB limit
+and 6 degrees well past it, while DNL moves by less than 0.05 LSB and INL
+grows to about 0.45 and 0.7 LSB. A Q amplitude 10% away from that of I
+already gives more than 1 dB of spread, because the input buffers do not
+limit and pass the imbalance to the weights. The clock frequency from 4 to
+6 GHz moves none of the three figures by more than 0.04 LSB or 0.01 dB. The
+quadrature generator ahead of the macro should therefore hold its phase error
+within about 3 degrees and its amplitude balance within about 5%.
 
 10 Jitter estimate
 ==================
@@ -248,23 +261,28 @@ estimate and not a measurement of jitter.
 The noise bench holds the analog core at its operating point with the
 controls of one code driven through the macro's own control drivers. The
 output noise of sum_p - sum_n is integrated from 1 MHz to 20 GHz, which
-covers the summing node's pole near 5 GHz. For the main figures every
-clock input is held at its common mode, where a crossing lies, so every
-pair of the array is balanced. The same bench then runs a short transient
-with the 5 GHz clocks and takes the mean slope of sum_p - sum_n at its zero
-crossings from 2 to 3 ns. The added jitter is the integrated noise over the
-slope, in fs rms, for code 0 and for code 23, the weakest code at every
-corner. A third run holds code 0 at its own crossing, with I at its common
-mode and Q at its peak, where the Q pairs are fully steered and their tail
-noise appears across the summing node. The noise of the output buffer
-itself is not included.
+covers the summing node's pole near 5 GHz (a run to 40 GHz at typ gave 3%
+more noise). For the main figures every clock input is held at its common
+mode, where a crossing lies, so every pair of the array is balanced. The same
+bench runs a short transient with the 5 GHz clocks and takes the mean slope
+of sum_p - sum_n at its zero crossings from 2 to 3 ns. The added jitter is
+the integrated noise over the slope, in fs rms, for code 0 and for code 23,
+the weakest code at every corner. A third run holds code 0 at its own
+crossing, with I at its common mode and Q at its peak, where the Q pairs are
+fully steered. The noise of the output buffer itself is not included.
 
 The kit's poly resistors (rppd, the r3_cmc model) make both thermal and
 1/f noise in ``.noise``. Their share is the sum of the noise powers of every
 r3_cmc source in ngspice's per-device summary over the total, and the sum of
-every device's sources is checked against the total within 1%. The table
-gives the figures of ``make noise`` (``signoff sim`` of the noise bench at
-the three corners, extracted array between schematic blocks).
+every device's sources is checked against the total within 1%. The
+summing-node loads are the largest resistor contributors at code 0,
+followed by the loads of the I input buffer and the return resistors of the
+output buffer's first coupling (per-device summary of the typ run). The
+noise bench is
+part of the sign-off configuration and prints these figures at every corner,
+with no row on them. The table gives the figures of the run named in its
+first line (``make noise`` runs the bench at the three corners with
+``signoff sim``, extracted array between schematic blocks).
 
 .. include:: jitter_table.rst
 
