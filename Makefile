@@ -140,7 +140,7 @@ clean: clean-logic
 # Datasheet
 # ----------------------------------------------------------------------------
 
-.PHONY: datasheet-tables plots sensitivity sensitivity-runs noise
+.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise
 
 SIGNOFF_RUN := build/signoff/rotator/spec
 SENSITIVITY := build/sensitivity
@@ -158,7 +158,6 @@ doc/results_table.rst: $(SIGNOFF_RUN)/values.csv tools/results_table.tcl $(CONFI
 doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results_table.tcl
 	$(TCLSH) tools/figure_tables.tcl $* $(SIGNOFF_RUN) $@
 
-.PHONY: jitter-table-signoff
 jitter-table-signoff:
 	$(TCLSH) tools/figure_tables.tcl jitter $(SIGNOFF_RUN) doc/jitter_table.rst
 
@@ -173,11 +172,12 @@ plots: $(PLOT_VENV)/bin/python doc/rotator_array_layout.png tools/plots.py
 	$(PLOT_VENV)/bin/python tools/plots.py $(SIGNOFF_RUN) doc
 
 # Input sensitivity: the sweep bench at typ and slow with each clock error
-# alone, two runs at a time. signoff sim exits 1 on a missed row, which the
-# unmet output swing always is, so only that exit passes, and the table
-# then needs every figure in every run's post.log. At 4 and 4.5 GHz a 0.6 ns window holds fewer
-# than the two whole periods that the phase measurement needs, so those
-# points lengthen the code step to 1.6 ns and keep the 0.8 ns settling.
+# alone, two runs at a time. signoff sim exits 1 on a missed row, and the
+# output swing row is always missed, so that exit passes only with a missed
+# row in the log, and the table then needs every figure of every run.
+# At 4 and 4.5 GHz a 0.6 ns window holds fewer than the two whole periods
+# that the phase measurement needs, so those points step the code every
+# 1.6 ns and keep the 0.8 ns of settling.
 SENSITIVITY_CORNERS := typ slow
 SENSITIVITY_POINTS  := nominal quad_error:-6 quad_error:-3 quad_error:3 quad_error:6 \
                        q_gain:0.8 q_gain:0.9 q_gain:1.1 q_gain:1.2 \

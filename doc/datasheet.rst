@@ -120,7 +120,7 @@ array is the one block with a layout key in the configuration, so signoff
 simulates its extracted netlist (capacitance only) wherever a bench holds
 it. A figure is marked "extracted array" when a top-level instance of its
 deck reaches rotator_array through the subcircuits that the deck includes
-(sweep, wake and powerdown through rotator_core, rotate through the macro).
+(sweep through rotator_core, rotate, wake and powerdown through the macro).
 The rotate bench is a command that lists rotator_array in its cell key, and
 its logic current comes from a second deck that holds the code logic alone
 as kit transistors, so that row is marked "schematic". The reference and
@@ -170,8 +170,8 @@ release. The table gives the figures of the CI sign-off run, extracted array.
 .. include:: wake_table.rst
 
 The waveform at typ is plotted below. The summing node carries signal once
-the reference and bias have started, and the output stage reaches its full
-swing later, as its couplings settle.
+the reference and bias have started, and out_p - out_n reaches its full
+swing later.
 
 .. figure:: wake.png
 
@@ -240,15 +240,16 @@ settling. The table gives DNL and INL in LSB and the amplitude spread in dB
 
 .. include:: sensitivity_table.rst
 
-The amplitude spread is the figure that the clocks limit first. At typ a
-quadrature error of 3 degrees either way takes the spread to the 1 dB limit
-and 6 degrees well past it, while DNL moves by less than 0.05 LSB and INL
-grows to about 0.45 and 0.7 LSB. A Q amplitude 10% away from that of I
-already gives more than 1 dB of spread, because the input buffers do not
+The amplitude spread is the figure that the clocks limit first. At both
+corners a quadrature error of 3 degrees either way takes the spread to the
+1 dB limit and 6 degrees well past it, while DNL moves by less than 0.05 LSB
+and INL grows to about 0.45 and 0.7 LSB. A Q amplitude 10% away from that of
+I already gives more than 1 dB of spread, because the input buffers do not
 limit and pass the imbalance to the weights. The clock frequency from 4 to
-6 GHz moves none of the three figures by more than 0.04 LSB or 0.01 dB. The
-quadrature generator ahead of the macro should therefore hold its phase error
-within about 3 degrees and its amplitude balance within about 5%.
+6 GHz moves DNL and INL by at most 0.05 LSB and the spread by at most
+0.01 dB. The quadrature generator ahead of the macro should therefore hold
+its phase error within about 3 degrees and its amplitude balance within
+about 5%.
 
 10 Jitter estimate
 ==================
@@ -278,9 +279,8 @@ every device's sources is checked against the total within 1%. The
 summing-node loads are the largest resistor contributors at code 0,
 followed by the loads of the I input buffer and the return resistors of the
 output buffer's first coupling (per-device summary of the typ run). The
-noise bench is
-part of the sign-off configuration and prints these figures at every corner,
-with no row on them. The table gives the figures of the run named in its
+noise bench is part of the sign-off configuration and prints these figures
+at every corner, with no row on them. The table gives the figures of the run named in its
 first line (``make noise`` runs the bench at the three corners with
 ``signoff sim``, extracted array between schematic blocks).
 
@@ -326,7 +326,7 @@ Code logic, RTL               rtl/rotator_logic.sv, rtl/rotator_drivers.sv  hand
 Code logic, gate netlist      build/logic/rotator_logic.v and .spice        ``make logic`` (Yosys)
 Code logic, d_cosim view      spice/rotator_logic_cosim.spice,              hand-written, with the gate
                               rtl/rotator_logic_cosim.v                     netlist compiled by Icarus
-Behavioural model             Verilog-A model and its model bench           fitted by the model bench
+Verilog-A model               the model and its model bench                 fitted by the model bench
 Testbenches                   benches/, one deck a bench, with their        hand-written ngspice decks
                               shared clock and ramp sources
 Sign-off configuration        signoff/rotator.toml,                         hand-written
