@@ -159,7 +159,8 @@ doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results
 	$(TCLSH) tools/figure_tables.tcl $* $(SIGNOFF_RUN) $@
 
 jitter-table-signoff:
-	$(TCLSH) tools/figure_tables.tcl jitter $(SIGNOFF_RUN) doc/jitter_table.rst
+	$(TCLSH) tools/figure_tables.tcl jitter $(SIGNOFF_RUN) doc/jitter_table.rst \
+	    "the CI sign-off run (noise bench, extracted array between schematic blocks)"
 
 # Plotting needs matplotlib, installed into a venv of its own.
 PLOT_VENV := build/plot_venv
@@ -211,5 +212,6 @@ sensitivity: all
 # Summing-node noise and the added jitter at each corner
 noise: all
 	signoff sim $(CONFIG) noise --corner typ,slow,fast --samples 0 -j 2 --out build/noise
-	$(TCLSH) tools/figure_tables.tcl jitter build/noise/spec doc/jitter_table.rst
+	$(TCLSH) tools/figure_tables.tcl jitter build/noise/spec doc/jitter_table.rst \
+	    "make noise (signoff sim of the noise bench at typ, slow and fast, extracted array between schematic blocks)"
 	cat doc/jitter_table.rst

@@ -280,9 +280,8 @@ summing-node loads are the largest resistor contributors at code 0,
 followed by the loads of the I input buffer and the return resistors of the
 output buffer's first coupling (per-device summary of the typ run). The
 noise bench is part of the sign-off configuration and prints these figures
-at every corner, with no row on them. The table gives the figures of the run named in its
-first line (``make noise`` runs the bench at the three corners with
-``signoff sim``, extracted array between schematic blocks).
+at every corner, with no row on them. The run that made the table is named
+just above it.
 
 .. include:: jitter_table.rst
 
