@@ -17,15 +17,15 @@ noise: summing-node noise and its jitter at the clock crossing
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-* KLU returns wrong noise figures, so the sparse solver is forced.
-.option method=gear reltol=1e-4 sparse itl1=1000
+* KLU breaks .noise in this ngspice, so the sparse solver is forced.
+.option method=gear reltol=1e-4 sparse
 
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param vdd   = 1.2
-.param fstart = 1meg
-.param fstop  = 20g
+.param vdd        = 1.2
+.param fstart     = 1meg
+.param fstop      = 20g
 .param slope_from = 2n
 .param slope_to   = 3n
 .csparam vdd_level  = {vdd}
@@ -40,8 +40,9 @@ noise: summing-node noise and its jitter at the clock crossing
 vdd    vdd    0  {vdd}
 vbench vbench 0  {vdd}
 
-* The sine sources sit at their offset in the operating point, so .op and
-* .noise see every clock input at its common mode, where a crossing lies.
+* The sine sources hold their time-zero value in the operating point, I at
+* its common mode and Q at its peak. The control block sets the swing to
+* zero for the runs with every clock input at its common mode.
 .include clocks.spice
 
 vpdin  pdin   0  {vdd}

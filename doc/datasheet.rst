@@ -289,19 +289,20 @@ just above it.
 ==================
 
 The Verilog-A model forms the output from the I and Q inputs with
-code-dependent weights and one pole, without events. Its weights and pole are
-fitted from array simulations at the same corner by the model bench, which
-also compares the model's phase with the transistors at every code at typ
-(row model_agreement). The model runs the long code ramps of a tracking loop.
+code-dependent weights and one pole, without events. The model bench fits its
+weights and pole from array simulations at the same corner and compares the
+model's phase with the transistors at every code at typ (row
+model_agreement). The model runs the long code ramps of a tracking loop.
 
 12 Code logic
 =============
 
-The code logic is verified by its self-checking testbench (row logic_bench),
-an Icarus reset test that fails on any unknown output (row logic_reset), and
-the kit's OpenROAD flow at slow and fast with a 5% derate (rows
-flow_violations, setup and hold slack at slow and fast). Its current in
-active use and in power-down is part of the power table.
+The code logic is verified by three command benches, each at one corner: its
+self-checking testbench (bench logic, row logic_bench), an Icarus reset test
+that fails on any unknown output (bench reset, row logic_reset), and the
+kit's OpenROAD flow with slow and fast timing and a 5% derate (bench flow,
+rows flow_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast
+and hold_slack_fast). Its current in active use is part of the power table.
 
 13 Views
 ========
