@@ -242,9 +242,9 @@ proc results::read_values {path} {
     return $values
 }
 
-# three significant digits, whole numbers as they are
+# three significant digits, counts as whole numbers
 proc results::figure {value} {
-    if {$value == round($value) && abs($value) >= 1 || $value == 0} {
+    if {$value == round($value) && abs($value) >= 10 || $value == 0} {
         return [format %.0f $value]
     }
     set digits [expr {max(3, int(floor(log10(abs($value)))) + 1)}]
