@@ -167,6 +167,8 @@ test:
 	$(TCLSH) tests/test_spice_netlist.tcl
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_tracking.tcl
+	$(TCLSH) tests/test_jitter.tcl
+	$(TCLSH) tests/test_tables.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
@@ -183,3 +185,83 @@ signoff: all
 
 clean: clean-logic
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise
+
+SIGNOFF_RUN := build/signoff/rotator/spec
+SENSITIVITY := build/sensitivity
+
+# Tables from the last sign-off run, which signoff run leaves in
+# build/signoff/rotator. The jitter table comes from that run once it holds
+# the noise bench, and from make noise until then.
+DATASHEET_TABLES := doc/results_table.rst doc/power_table.rst doc/wake_table.rst doc/output_table.rst
+
+datasheet-tables: $(DATASHEET_TABLES) $(if $(wildcard $(SIGNOFF_RUN)/noise),jitter-table-signoff)
+
+doc/results_table.rst: $(SIGNOFF_RUN)/values.csv tools/results_table.tcl $(CONFIG) signoff/pending
+	$(TCLSH) tools/results_table.tcl $(CONFIG) $(SIGNOFF_RUN)/values.csv $@
+
+doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results_table.tcl
+	$(TCLSH) tools/figure_tables.tcl $* $(SIGNOFF_RUN) $@
+
+jitter-table-signoff:
+	$(TCLSH) tools/figure_tables.tcl jitter $(SIGNOFF_RUN) doc/jitter_table.rst \
+	    "the CI sign-off run (noise bench, extracted array between schematic blocks)"
+
+# Plotting needs matplotlib, installed into a venv of its own.
+PLOT_VENV := build/plot_venv
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+
+plots: $(PLOT_VENV)/bin/python doc/rotator_array_layout.png tools/plots.py
+	$(PLOT_VENV)/bin/python tools/plots.py $(SIGNOFF_RUN) doc
+
+# Input sensitivity: the sweep bench at typ and slow with each clock error
+# alone, two runs at a time. signoff sim exits 1 on a missed row, and the
+# output swing row is always missed, so that exit passes only with a missed
+# row in the log, and the table then needs every figure of every run.
+# At 4 and 4.5 GHz a 0.6 ns window holds fewer than the two whole periods
+# that the phase measurement needs, so those points step the code every
+# 1.6 ns and keep the 0.8 ns of settling.
+SENSITIVITY_CORNERS := typ slow
+SENSITIVITY_POINTS  := nominal quad_error:-6 quad_error:-3 quad_error:3 quad_error:6 \
+                       q_gain:0.8 q_gain:0.9 q_gain:1.1 q_gain:1.2 \
+                       freq:4g freq:4.5g freq:5.5g freq:6g
+
+sensitivity_name = $(subst :,_,$(1))
+sensitivity_at   = $(if $(filter-out nominal,$(1)),--at $(subst :,=,$(1))) \
+                   $(if $(filter freq:4g freq:4.5g,$(1)),--at step=1.6n)
+
+define sensitivity_run
+$(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).log: benches/sweep.sp benches/clocks.spice | logic pattern layout
+	mkdir -p $(SENSITIVITY)/$(1)
+	signoff sim $(CONFIG) sweep --corner $(1) --samples 0 -j 1 $(call sensitivity_at,$(2)) \
+	    --out $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)) > $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).signoff.log 2>&1 \
+	    || grep -q "^row .*, missed on the schematic" $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2)).signoff.log
+	cp $(SENSITIVITY)/$(1)/$(call sensitivity_name,$(2))/spec/sweep/*/post.log $$@
+endef
+$(foreach corner,$(SENSITIVITY_CORNERS),$(foreach point,$(SENSITIVITY_POINTS), \
+    $(eval $(call sensitivity_run,$(corner),$(point)))))
+
+SENSITIVITY_LOGS := $(foreach corner,$(SENSITIVITY_CORNERS), \
+                      $(foreach point,$(SENSITIVITY_POINTS),$(SENSITIVITY)/$(corner)/$(call sensitivity_name,$(point)).log))
+
+sensitivity-runs: $(SENSITIVITY_LOGS)
+
+sensitivity: all
+	$(MAKE) -j2 sensitivity-runs
+	$(TCLSH) tools/sensitivity_table.tcl $(SENSITIVITY) doc/sensitivity_table.rst \
+	    "$(SENSITIVITY_CORNERS)" "$(SENSITIVITY_POINTS)"
+
+# Summing-node noise and the added jitter at each corner
+noise: all
+	signoff sim $(CONFIG) noise --corner typ,slow,fast --samples 0 -j 2 --out build/noise
+	$(TCLSH) tools/figure_tables.tcl jitter build/noise/spec doc/jitter_table.rst \
+	    "make noise (signoff sim of the noise bench at typ, slow and fast, extracted array between schematic blocks)"
+	cat doc/jitter_table.rst
