@@ -6,68 +6,13 @@
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set tool   [file join $root tools model_fit.tcl]
 set cases  [file join $root tests cases]
-set tclsh  [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
+
+load_tool
 
 # ----------------------------------------------------------------------------
 # Harness
 # ----------------------------------------------------------------------------
-
-interp create library
-library eval [list source $tool]
-
-# Calls a proc of the tool and returns its result, or raises its error.
-proc tool {args} {
-    return [library eval $args]
-}
-
-proc wrap {degrees} {
-    return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
-}
-
-proc expect_near {name value expected tolerance} {
-    global problems
-    if {![string is double -strict $value]} {
-        lappend problems "$name = '$value', not a number"
-    } elseif {abs($value - $expected) > $tolerance} {
-        lappend problems "$name = $value, expected $expected"
-    }
-}
-
-proc expect_equal {name value expected} {
-    global problems
-    if {$value ne $expected} {
-        lappend problems "$name = '$value', expected '$expected'"
-    }
-}
-
-# The body must raise an error whose message matches the pattern.
-proc expect_error {pattern body} {
-    global problems
-    if {![catch {uplevel #0 $body} message]} {
-        lappend problems "no error, expected one matching '$pattern'"
-    } elseif {![regexp -nocase -- $pattern $message]} {
-        lappend problems "message '$message' does not match '$pattern'"
-    }
-}
-
-# A case passes when its body runs through without a problem; an error in
-# the body is a failure, never a skip.
-proc case {name body} {
-    global problems passed failed
-    set problems {}
-    if {[catch {uplevel #0 $body} message]} {
-        lappend problems "error: $message"
-    }
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
 
 # 32 weight pairs at the ideal phases, with phase errors in LSB
 proc weights_at {errors {amplitude 0.4}} {
@@ -95,7 +40,7 @@ set known_weights {
 }
 
 case known_weights {
-    lassign [tool model::fit_weights $known $options] weights period
+    lassign [call model::fit_weights $known $options] weights period
     expect_near period $period 0.2e-9 1e-15
     foreach weight $weights expected $known_weights k {0 1 2 3 4 5 6 7} {
         expect_near "wi$k" [lindex $weight 0] [lindex $expected 0] 0.002
@@ -105,7 +50,7 @@ case known_weights {
 
 # A Q input at 80 degrees and 0.9 of the I swing must give the same weights.
 case skewed_quadrature {
-    lassign [tool model::fit_weights $known $options {ref qref_skew sum_skew}] weights
+    lassign [call model::fit_weights $known $options {ref qref_skew sum_skew}] weights
     foreach weight $weights expected $known_weights k {0 1 2 3 4 5 6 7} {
         expect_near "wi$k" [lindex $weight 0] [lindex $expected 0] 0.002
         expect_near "wq$k" [lindex $weight 1] [lindex $expected 1] 0.002
@@ -116,7 +61,7 @@ case weight_phases {
     foreach weight $known_weights k {0 1 2 3 4 5 6 7} {
         lassign $weight weight_i weight_q
         set expected [expr {atan2($weight_q, $weight_i) * 180.0 / acos(-1.0)}]
-        set found [tool model::weight_phase $weight]
+        set found [call model::weight_phase $weight]
         expect_near "phase$k" [wrap [expr {$found - $expected}]] 0.0 1e-9
         if {$found < 0.0 || $found >= 360.0} {
             lappend problems "phase$k = $found, outside \[0, 360)"
@@ -136,7 +81,7 @@ for {set k 0} {$k < 8} {incr k} {
 lset errors 8 0.4
 
 case known_linearity {
-    set result [tool model::linearity [weights_at $errors]]
+    set result [call model::linearity [weights_at $errors]]
     expect_near  dnl_lsb        [dict get $result dnl_lsb] 0.4 1e-6
     expect_equal dnl_worst_step [dict get $result dnl_worst_step] 7
     expect_near  inl_lsb        [dict get $result inl_lsb] 0.4 1e-6
@@ -147,14 +92,14 @@ case known_linearity {
 case amplitude_free {
     set weights [weights_at $errors]
     lset weights 20 [lmap value [lindex $weights 20] {expr {0.5 * $value}}]
-    set result [tool model::linearity $weights]
+    set result [call model::linearity $weights]
     expect_near dnl_lsb [dict get $result dnl_lsb] 0.4 1e-6
 }
 
 # A Q weight of the wrong sign turns the rotation backwards.
 case reversed_q_weight {
     set weights [lmap weight [weights_at [lrepeat 32 0.0]] {list [lindex $weight 0] [expr {-[lindex $weight 1]}]}]
-    set result [tool model::linearity $weights]
+    set result [call model::linearity $weights]
     expect_near dnl_lsb [dict get $result dnl_lsb] 2.0 1e-6
     expect_near inl_lsb [dict get $result inl_lsb] 16.0 1e-6
 }
@@ -162,14 +107,14 @@ case reversed_q_weight {
 # I and Q weights exchanged mirror the phases about 45 degrees.
 case swapped_weights {
     set weights [lmap weight [weights_at [lrepeat 32 0.0]] {lreverse $weight}]
-    set result [tool model::linearity $weights]
+    set result [call model::linearity $weights]
     expect_near dnl_lsb [dict get $result dnl_lsb] 2.0 1e-6
 }
 
 case worst_step_last {
     set late [lrepeat 32 0.0]
     lset late 31 -0.45
-    set result [tool model::linearity [weights_at $late]]
+    set result [call model::linearity [weights_at $late]]
     expect_near  dnl_lsb        [dict get $result dnl_lsb] 0.45 1e-6
     expect_equal dnl_worst_step [dict get $result dnl_worst_step] 30
     expect_equal inl_worst_code [dict get $result inl_worst_code] 31
@@ -179,18 +124,18 @@ case spread_worst_first {
     set weights [weights_at [lrepeat 32 0.0]]
     lset weights 0 {0.44 0.0}
     lset weights 7 [lmap value [lindex $weights 7] {expr {0.8 * $value}}]
-    expect_near spread [tool model::spread $weights] [expr {20.0 * log10(0.44 / 0.32)}] 1e-9
+    expect_near spread [call model::spread $weights] [expr {20.0 * log10(0.44 / 0.32)}] 1e-9
 }
 
 case spread_worst_last {
     set weights [weights_at [lrepeat 32 0.0]]
     lset weights 3 [lmap value [lindex $weights 3] {expr {0.8 * $value}}]
     lset weights 31 [lmap value [lindex $weights 31] {expr {1.1 * $value}}]
-    expect_near spread [tool model::spread $weights] [expr {20.0 * log10(1.1 / 0.8)}] 1e-9
+    expect_near spread [call model::spread $weights] [expr {20.0 * log10(1.1 / 0.8)}] 1e-9
 }
 
 case zero_weights {
-    expect_error {both weights zero} {tool model::linearity [lreplace [weights_at [lrepeat 32 0.0]] 5 5 {0.0 0.0}]}
+    expect_error {both weights zero} {call model::linearity [lreplace [weights_at [lrepeat 32 0.0]] 5 5 {0.0 0.0}]}
 }
 
 # ----------------------------------------------------------------------------
@@ -199,29 +144,29 @@ case zero_weights {
 
 # 85.37 deg of 200 ps is 47.43 ps, half of it would be 42.69 deg.
 case pole_delay {
-    lassign [tool model::pole 191.71 106.34 0.2e-9] tau lag
+    lassign [call model::pole 191.71 106.34 0.2e-9] tau lag
     expect_near tau $tau [expr {85.37 / 360.0 * 0.2e-9}] 0.01e-12
     expect_near lag $lag 85.37 1e-9
 }
 
 case pole_across_zero {
-    lassign [tool model::pole 20.0 350.0 0.2e-9] tau lag
+    lassign [call model::pole 20.0 350.0 0.2e-9] tau lag
     expect_near tau $tau [expr {30.0 / 360.0 * 0.2e-9}] 0.01e-12
     expect_near lag $lag 30.0 1e-9
 }
 
 # An output ahead of the summing node is taken as a delay of nearly a period.
 case pole_lead {
-    lassign [tool model::pole 80.0 100.0 0.2e-9] tau
+    lassign [call model::pole 80.0 100.0 0.2e-9] tau
     expect_near tau $tau [expr {340.0 / 360.0 * 0.2e-9}] 0.01e-12
 }
 
 case pole_in_phase {
-    expect_error {in phase} {tool model::pole 100.0 100.0 0.2e-9}
+    expect_error {in phase} {call model::pole 100.0 100.0 0.2e-9}
 }
 
 case pole_bad_period {
-    expect_error {must be positive} {tool model::pole 130.0 100.0 0.0}
+    expect_error {must be positive} {call model::pole 130.0 100.0 0.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -237,7 +182,7 @@ case error_worst_first {
     set transistor $ideal
     lset transistor 1 [expr {45.0 + 1.5}]
     lset transistor 5 [expr {225.0 - 0.5}]
-    lassign [tool model::phase_error $ideal $transistor] worst code
+    lassign [call model::phase_error $ideal $transistor] worst code
     expect_near  worst $worst 1.5 1e-9
     expect_equal code  $code 1
 }
@@ -246,7 +191,7 @@ case error_worst_last {
     set transistor $ideal
     lset transistor 2 [expr {90.0 + 0.5}]
     lset transistor 7 [expr {315.0 - 1.5}]
-    lassign [tool model::phase_error $ideal $transistor] worst code
+    lassign [call model::phase_error $ideal $transistor] worst code
     expect_near  worst $worst 1.5 1e-9
     expect_equal code  $code 7
 }
@@ -257,7 +202,7 @@ case error_across_zero {
     set model [lmap phase $ideal {expr {fmod($phase + 350.0, 360.0)}}]
     set transistor $ideal
     lset transistor 2 [expr {90.0 + 0.7}]
-    lassign [tool model::phase_error $model $transistor] worst code
+    lassign [call model::phase_error $model $transistor] worst code
     expect_near  worst $worst 0.7 1e-9
     expect_equal code  $code 2
 }
@@ -266,12 +211,12 @@ case error_across_zero {
 case error_at_code0 {
     set transistor $ideal
     lset transistor 0 -0.9
-    lassign [tool model::phase_error $ideal $transistor] worst
+    lassign [call model::phase_error $ideal $transistor] worst
     expect_near worst $worst 0.9 1e-9
 }
 
 case error_count {
-    expect_error {give 8 and 7 phases} {tool model::phase_error $ideal [lrange $ideal 0 6]}
+    expect_error {give 8 and 7 phases} {call model::phase_error $ideal [lrange $ideal 0 6]}
 }
 
 # ----------------------------------------------------------------------------
@@ -279,7 +224,7 @@ case error_count {
 # ----------------------------------------------------------------------------
 
 case card_entries {
-    set card [tool model::card [weights_at [lrepeat 32 0.0]] 20e-12 1.2]
+    set card [call model::card [weights_at [lrepeat 32 0.0]] 20e-12 1.2]
     expect_equal weights [regexp -all {\mw[iq]\d+\s*=} $card] 64
     if {![regexp {\mwq8\s*=\s*0\.400000\M} $card]} {
         lappend problems "wq8 is not 0.4 in the card"
@@ -294,35 +239,35 @@ case card_entries {
 # ----------------------------------------------------------------------------
 
 case missing_file {
-    expect_error {no such file} {tool model::fit_weights [file join $cases no_such_file.txt] $options}
+    expect_error {no such file} {call model::fit_weights [file join $cases no_such_file.txt] $options}
 }
 
 case missing_column {
-    expect_error {no column 'qref'} {tool model::fit_weights [file join $cases codes_known.txt] $options}
+    expect_error {no column 'qref'} {call model::fit_weights [file join $cases codes_known.txt] $options}
 }
 
 case garbled_number {
     expect_error {line 101: '0.1x7' is not a number} {
-        tool model::fit_weights [file join $cases garbled_number.txt] $options {ref out sum}
+        call model::fit_weights [file join $cases garbled_number.txt] $options {ref out sum}
     }
 }
 
 case window_past_data {
     expect_error {code 7 window ends .* after the data} {
-        tool model::fit_weights $known {codes 8 start 0.45e-9 step 0.6e-9 settle 0.1e-9}
+        call model::fit_weights $known {codes 8 start 0.45e-9 step 0.6e-9 settle 0.1e-9}
     }
 }
 
 case too_few_periods {
     expect_error {code 0 window .* holds 1 whole ref periods, needs 2} {
-        tool model::fit_weights $known {codes 8 start 0.25e-9 step 0.4e-9 settle 0.1e-9}
+        call model::fit_weights $known {codes 8 start 0.25e-9 step 0.4e-9 settle 0.1e-9}
     }
 }
 
 # The summing node of code 0 lies 7 degrees from the I input.
 case q_not_in_quadrature {
     expect_error {code 0: the Q input is not in quadrature} {
-        tool model::fit_weights $known $options {ref sum qref}
+        call model::fit_weights $known $options {ref sum qref}
     }
 }
 
@@ -364,6 +309,4 @@ case cases_up_to_date {
     file delete -force $folder
 }
 
-interp delete library
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

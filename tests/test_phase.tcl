@@ -6,65 +6,11 @@
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set tool   [file join $root tools phase.tcl]
 set cases  [file join $root tests cases]
-set tclsh  [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Harness
 # ----------------------------------------------------------------------------
-
-# Runs the tool and returns {exit_code stdout stderr}.
-proc run_tool {args} {
-    global tool tclsh
-    lassign [chan pipe] out_reader out_writer
-    lassign [chan pipe] err_reader err_writer
-    set status [catch {exec $tclsh $tool {*}$args >@ $out_writer 2>@ $err_writer} message options]
-    close $out_writer
-    close $err_writer
-    set output [read $out_reader]
-    set errors [read $err_reader]
-    close $out_reader
-    close $err_reader
-    set code 0
-    if {$status} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            error "cannot run $tool: $message"
-        }
-        set code [lindex $error_code 2]
-    }
-    return [list $code $output $errors]
-}
-
-# Runs the tool where it must succeed and returns its figures as a dict.
-proc figures {args} {
-    lassign [run_tool {*}$args] code output errors
-    if {$code != 0} {
-        error "exit $code: [string trim $errors]"
-    }
-    set result [dict create]
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "unparsed line '$line'"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc wrap {degrees} {
-    return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
-}
-
-proc expect_near {result name expected tolerance} {
-    global problems
-    if {![dict exists $result $name]} {
-        lappend problems "$name missing"
-    } elseif {abs([dict get $result $name] - $expected) > $tolerance} {
-        lappend problems "$name = [dict get $result $name], expected $expected"
-    }
-}
 
 proc expect_phase {result name expected tolerance} {
     global problems
@@ -75,45 +21,12 @@ proc expect_phase {result name expected tolerance} {
     }
 }
 
-proc expect_equal {result name expected} {
+proc expect_count {result name expected} {
     global problems
     if {![dict exists $result $name]} {
         lappend problems "$name missing"
     } elseif {[dict get $result $name] != $expected} {
         lappend problems "$name = [dict get $result $name], expected $expected"
-    }
-}
-
-# Runs the tool where it must fail: non-zero exit, no figure, and a
-# message that matches the pattern.
-proc expect_failure {pattern args} {
-    global problems
-    lassign [run_tool {*}$args] code output errors
-    if {$code == 0} {
-        lappend problems "exit 0, expected a failure"
-    }
-    if {[string trim $output] ne ""} {
-        lappend problems "printed figures: [string trim $output]"
-    }
-    if {![regexp -nocase -- $pattern $errors]} {
-        lappend problems "message '[string trim $errors]' does not match '$pattern'"
-    }
-}
-
-# A case passes when its body runs through without a problem; an error in
-# the body is a failure, never a skip.
-proc case {name body} {
-    global problems passed failed
-    set problems {}
-    if {[catch {uplevel #0 $body} message]} {
-        lappend problems "error: $message"
-    }
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name"
     }
 }
 
@@ -144,20 +57,20 @@ case known_phases {
 
 case known_linearity {
     set result [figures codes $known --ref ref --out out --sum sum {*}$sweep]
-    expect_near  $result dnl_lsb             0.4 0.01
-    expect_near  $result inl_lsb             0.4 0.01
-    expect_equal $result dnl_worst_step      7
-    expect_equal $result inl_worst_code      8
-    expect_equal $result codes_in_place      32
-    expect_near  $result worst_excursion_lsb 0.0 0.01
+    expect_figure $result dnl_lsb             0.4 0.01
+    expect_figure $result inl_lsb             0.4 0.01
+    expect_count $result dnl_worst_step      7
+    expect_count $result inl_worst_code      8
+    expect_count $result codes_in_place      32
+    expect_figure $result worst_excursion_lsb 0.0 0.01
 }
 
 case known_amplitudes {
     set result [figures codes $known --ref ref --out out --sum sum {*}$sweep]
     for {set k 0} {$k < 32} {incr k} {
-        expect_near $result amplitude_code$k [expr {$k == 20 ? 0.36 : 0.4}] 0.0004
+        expect_figure $result amplitude_code$k [expr {$k == 20 ? 0.36 : 0.4}] 0.0004
     }
-    expect_near $result amplitude_spread_db [expr {20.0 * log10(1.0 / 0.9)}] 0.01
+    expect_figure $result amplitude_spread_db [expr {20.0 * log10(1.0 / 0.9)}] 0.01
 }
 
 case known_without_sum {
@@ -165,7 +78,7 @@ case known_without_sum {
     if {[llength [dict filter $result key amplitude*]]} {
         lappend problems "amplitude figures printed without --sum"
     }
-    expect_near $result dnl_lsb 0.4 0.01
+    expect_figure $result dnl_lsb 0.4 0.01
 }
 
 # ----------------------------------------------------------------------------
@@ -174,10 +87,10 @@ case known_without_sum {
 
 case swapped_quadrant {
     set result [figures codes $faults --ref ref --out out_quadrant {*}$sweep]
-    expect_near  $result dnl_lsb        16.0 0.01
-    expect_equal $result dnl_worst_step 15
-    expect_near  $result inl_lsb        8.0 0.01
-    expect_equal $result codes_in_place 16
+    expect_figure $result dnl_lsb        16.0 0.01
+    expect_count $result dnl_worst_step 15
+    expect_figure $result inl_lsb        8.0 0.01
+    expect_count $result codes_in_place 16
 }
 
 # An inverted output moves every code by 180 deg alike, so only the phase
@@ -187,23 +100,23 @@ case inverted_output {
     for {set k 0} {$k < 32} {incr k} {
         expect_phase $result phase_code$k [expr {180.0 + 11.25 * $k}] 0.1
     }
-    expect_near  $result dnl_lsb        0.0 0.01
-    expect_equal $result codes_in_place 32
+    expect_figure $result dnl_lsb        0.0 0.01
+    expect_count $result codes_in_place 32
 }
 
 case backward_rotation {
     set result [figures codes $faults --ref ref --out out_reversed {*}$sweep]
-    expect_near  $result dnl_lsb        2.0 0.01
-    expect_near  $result inl_lsb        16.0 0.01
-    expect_equal $result codes_in_place 2
+    expect_figure $result dnl_lsb        2.0 0.01
+    expect_figure $result inl_lsb        16.0 0.01
+    expect_count $result codes_in_place 2
     expect_phase $result phase_code1    348.75 0.1
 }
 
 case doubled_step {
     set result [figures codes $faults --ref ref --out out_doubled {*}$sweep]
-    expect_near  $result dnl_lsb        1.0 0.01
-    expect_near  $result inl_lsb        16.0 0.01
-    expect_equal $result codes_in_place 3
+    expect_figure $result dnl_lsb        1.0 0.01
+    expect_figure $result inl_lsb        16.0 0.01
+    expect_count $result codes_in_place 3
 }
 
 # ----------------------------------------------------------------------------
@@ -214,33 +127,33 @@ set edges [file join $cases codes_edges.txt]
 
 case falling_known {
     set result [figures codes $edges --ref ref --out out_falling {*}$sweep]
-    expect_near  $result dnl_lsb                0.0 0.01
-    expect_near  $result dnl_falling_lsb        0.35 0.01
-    expect_equal $result dnl_falling_worst_step 11
-    expect_near  $result inl_falling_lsb        0.35 0.01
-    expect_near  $result duty_error_deg         [expr {0.35 * 11.25}] 0.05
-    expect_equal $result duty_worst_code        12
-    expect_near  $result out_peak_min_v         0.2 0.001
-    expect_equal $result out_peak_min_code      5
+    expect_figure $result dnl_lsb                0.0 0.01
+    expect_figure $result dnl_falling_lsb        0.35 0.01
+    expect_count $result dnl_falling_worst_step 11
+    expect_figure $result inl_falling_lsb        0.35 0.01
+    expect_figure $result duty_error_deg         [expr {0.35 * 11.25}] 0.05
+    expect_count $result duty_worst_code        12
+    expect_figure $result out_peak_min_v         0.2 0.001
+    expect_count $result out_peak_min_code      5
 }
 
 # The same errors on the rising edges: a tool that reads the wrong edge
 # swaps the two DNL figures, and the worst duty code is now the later one.
 case rising_swapped {
     set result [figures codes $edges --ref ref --out out_rising {*}$sweep]
-    expect_near  $result dnl_lsb                0.35 0.01
-    expect_equal $result dnl_worst_step         19
-    expect_near  $result dnl_falling_lsb        0.0 0.01
-    expect_near  $result duty_error_deg         [expr {0.35 * 11.25}] 0.05
-    expect_equal $result duty_worst_code        20
-    expect_near  $result out_peak_min_v         0.2 0.001
-    expect_equal $result out_peak_min_code      27
+    expect_figure $result dnl_lsb                0.35 0.01
+    expect_count $result dnl_worst_step         19
+    expect_figure $result dnl_falling_lsb        0.0 0.01
+    expect_figure $result duty_error_deg         [expr {0.35 * 11.25}] 0.05
+    expect_count $result duty_worst_code        20
+    expect_figure $result out_peak_min_v         0.2 0.001
+    expect_count $result out_peak_min_code      27
 }
 
 case known_duty_and_swing {
     set result [figures codes $known --ref ref --out out {*}$sweep]
-    expect_near $result dnl_falling_lsb 0.4 0.01
-    expect_near $result out_peak_min_v  0.25 0.001
+    expect_figure $result dnl_falling_lsb 0.4 0.01
+    expect_figure $result out_peak_min_v  0.25 0.001
 }
 
 case glitch_in_window {
@@ -256,24 +169,24 @@ set spread_order [expr {20.0 * log10(0.44 / 0.32)}]
 
 case worst_first {
     set result [figures codes $order --ref ref --out out_first --sum sum_first --codes 8 {*}$sweep]
-    expect_near  $result dnl_lsb             0.45 0.01
-    expect_equal $result dnl_worst_step      0
-    expect_near  $result inl_lsb             0.45 0.01
-    expect_equal $result inl_worst_code      1
-    expect_near  $result amplitude_code0     0.44 0.0004
-    expect_near  $result amplitude_code7     0.32 0.0004
-    expect_near  $result amplitude_spread_db $spread_order 0.01
+    expect_figure $result dnl_lsb             0.45 0.01
+    expect_count $result dnl_worst_step      0
+    expect_figure $result inl_lsb             0.45 0.01
+    expect_count $result inl_worst_code      1
+    expect_figure $result amplitude_code0     0.44 0.0004
+    expect_figure $result amplitude_code7     0.32 0.0004
+    expect_figure $result amplitude_spread_db $spread_order 0.01
 }
 
 case worst_last {
     set result [figures codes $order --ref ref --out out_last --sum sum_last --codes 8 {*}$sweep]
-    expect_near  $result dnl_lsb             0.45 0.01
-    expect_equal $result dnl_worst_step      7
-    expect_near  $result inl_lsb             0.45 0.01
-    expect_equal $result inl_worst_code      7
-    expect_near  $result amplitude_code0     0.32 0.0004
-    expect_near  $result amplitude_code7     0.44 0.0004
-    expect_near  $result amplitude_spread_db $spread_order 0.01
+    expect_figure $result dnl_lsb             0.45 0.01
+    expect_count $result dnl_worst_step      7
+    expect_figure $result inl_lsb             0.45 0.01
+    expect_count $result inl_worst_code      7
+    expect_figure $result amplitude_code0     0.32 0.0004
+    expect_figure $result amplitude_code7     0.44 0.0004
+    expect_figure $result amplitude_spread_db $spread_order 0.01
 }
 
 # ----------------------------------------------------------------------------
@@ -284,19 +197,19 @@ set steps {--codes 8 --start 0.25e-9 --step 1e-9 --settle 0.4e-9}
 
 case excursion_worst_first {
     set result [figures codes $rotate --ref clk_i --out out_first {*}$steps]
-    expect_near  $result worst_excursion_lsb 0.6 0.01
-    expect_equal $result codes_in_place      8
+    expect_figure $result worst_excursion_lsb 0.6 0.01
+    expect_count $result codes_in_place      8
 }
 
 case excursion_worst_last {
     set result [figures codes $rotate --ref clk_i --out out_last {*}$steps]
-    expect_near $result worst_excursion_lsb 0.6 0.01
+    expect_figure $result worst_excursion_lsb 0.6 0.01
 }
 
 case excursion_under {
     set result [figures codes $rotate --ref clk_i --out out_under {*}$steps]
-    expect_near $result worst_excursion_lsb 0.3 0.01
-    expect_near $result dnl_lsb             0.0 0.01
+    expect_figure $result worst_excursion_lsb 0.3 0.01
+    expect_figure $result dnl_lsb             0.0 0.01
 }
 
 # ----------------------------------------------------------------------------
@@ -309,13 +222,13 @@ set release {--release 1e-9 --at 4e-9 --settled 7e-9 8e-9}
 
 case wake_known {
     set result [figures wake $wake --ref ref --out out --sum sum {*}$release]
-    expect_near $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 11.25}] 0.01
-    expect_near $result amplitude_ratio [expr {1.0 - 0.5 * exp(-3.65 / 2.0)}] 0.001
+    expect_figure $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 11.25}] 0.01
+    expect_figure $result amplitude_ratio [expr {1.0 - 0.5 * exp(-3.65 / 2.0)}] 0.001
 }
 
 case wake_lsb_from_codes {
     set result [figures wake $wake --ref ref --out out --codes 16 {*}$release]
-    expect_near $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 22.5}] 0.01
+    expect_figure $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 22.5}] 0.01
     if {[dict exists $result amplitude_ratio]} {
         lappend problems "amplitude_ratio printed without --sum"
     }
@@ -393,11 +306,11 @@ case library_use {
     lset phases 9 [expr {11.25 * 9.2}]
     set result [library eval [list phase::linearity $phases]]
     interp delete library
-    expect_near  $result dnl_lsb        0.4 1e-9
-    expect_equal $result dnl_worst_step 7
-    expect_near  $result inl_lsb        0.4 1e-9
-    expect_equal $result inl_worst_code 8
-    expect_equal $result codes_in_place 32
+    expect_figure $result dnl_lsb        0.4 1e-9
+    expect_count $result dnl_worst_step 7
+    expect_figure $result inl_lsb        0.4 1e-9
+    expect_count $result inl_worst_code 8
+    expect_count $result codes_in_place 32
 }
 
 case cases_up_to_date {
@@ -425,5 +338,4 @@ case cases_up_to_date {
     file delete -force $folder
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -6,9 +6,7 @@
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set tool   [file join $root tools results_table.tcl]
 set cases  tests/cases/tables
-set tclsh  [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Harness
@@ -16,7 +14,7 @@ set failed 0
 
 # Runs the tool from the root on one values file and returns
 # {exit_code table stderr}.
-proc run_tool {values} {
+proc make_table {values} {
     global tool tclsh cases root
     close [file tempfile output .rst]
     file delete $output
@@ -41,21 +39,6 @@ proc expect_row {table pattern} {
     }
 }
 
-proc case {name body} {
-    global problems passed failed
-    set problems {}
-    if {[catch {uplevel #0 $body} message]} {
-        lappend problems "error: $message"
-    }
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -65,7 +48,7 @@ cd $root
 # dnl is worst at slow and in the last sample, swing at typ and in the first
 # sample, startup at slow on a bench without the array.
 case known_rows {
-    lassign [run_tool $cases/run/values.csv] code table message
+    lassign [make_table $cases/run/values.csv] code table message
     if {$code != 0} {
         error "exit $code: $message"
     }
@@ -97,7 +80,7 @@ case output_table {
 # ----------------------------------------------------------------------------
 
 case garbled_value {
-    lassign [run_tool $cases/bad_run/values.csv] code table message
+    lassign [make_table $cases/bad_run/values.csv] code table message
     if {$code == 0} {
         lappend problems "exit 0, expected a failure"
     }
@@ -110,7 +93,7 @@ case garbled_value {
 }
 
 case missing_values {
-    lassign [run_tool $cases/no_such_run/values.csv] code table message
+    lassign [make_table $cases/no_such_run/values.csv] code table message
     if {$code == 0 || ![regexp {cannot read .*no_such_run/values.csv} $message]} {
         lappend problems "exit $code, message '$message'"
     }
@@ -125,5 +108,4 @@ case output_sample_without_figure {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

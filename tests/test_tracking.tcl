@@ -6,62 +6,13 @@
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set tool   [file join $root tools tracking.tcl]
 set cases  [file join $root tests cases]
-set tclsh  [info nameofexecutable]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
+
+load_tool
 
 # ----------------------------------------------------------------------------
 # Harness
 # ----------------------------------------------------------------------------
-
-interp create library
-library eval [list source $tool]
-
-proc tool {args} {
-    return [library eval $args]
-}
-
-proc expect_near {name value expected tolerance} {
-    global problems
-    if {![string is double -strict $value]} {
-        lappend problems "$name = '$value', not a number"
-    } elseif {abs($value - $expected) > $tolerance} {
-        lappend problems "$name = $value, expected $expected"
-    }
-}
-
-proc expect_equal {name value expected} {
-    global problems
-    if {$value ne $expected} {
-        lappend problems "$name = '$value', expected '$expected'"
-    }
-}
-
-proc expect_error {pattern body} {
-    global problems
-    if {![catch {uplevel #0 $body} message]} {
-        lappend problems "no error, expected one matching '$pattern'"
-    } elseif {![regexp -nocase -- $pattern $message]} {
-        lappend problems "message '$message' does not match '$pattern'"
-    }
-}
-
-# A case passes when its body runs through without a problem; an error in
-# the body is a failure, never a skip.
-proc case {name body} {
-    global problems passed failed
-    set problems {}
-    if {[catch {uplevel #0 $body} message]} {
-        lappend problems "error: $message"
-    }
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
 
 proc errors_of {pairs} {
     return [lmap pair $pairs {lindex $pair 1}]
@@ -80,7 +31,7 @@ for {set k 1} {$k <= 20} {incr k} {
 # late, early, just under half a period late, just over it
 case edge_errors {
     set outs [list [expr {0.4e-9 + 3e-12}] [expr {0.8e-9 - 5e-12}] [expr {1.2e-9 + 99e-12}] [expr {1.6e-9 + 101e-12}]]
-    set errors [errors_of [tool tracking::edge_errors $outs $refs]]
+    set errors [errors_of [call tracking::edge_errors $outs $refs]]
     foreach found $errors expected {3e-12 -5e-12 99e-12 -99e-12} index {0 1 2 3} {
         expect_near "error$index" $found $expected 1e-16
     }
@@ -89,32 +40,32 @@ case edge_errors {
 # Edges before the first and after the last ref edge have no neighbours.
 case edges_outside {
     set outs [list 0.1e-9 [expr {1.0e-9 + 1e-12}] [expr {2.0e-9 - 2e-12}] 4.1e-9]
-    set errors [tool tracking::edge_errors $outs $refs]
+    set errors [call tracking::edge_errors $outs $refs]
     expect_equal count [llength $errors] 2
 }
 
 case too_few_edges {
-    expect_error {fewer than two rising edges inside} {tool tracking::edge_errors {1.0e-9} $refs}
+    expect_error {fewer than two rising edges inside} {call tracking::edge_errors {1.0e-9} $refs}
 }
 
 case slip_late {
     set errors {{1 90e-12} {2 97e-12} {3 -98e-12} {4 -92e-12} {5 -85e-12}}
-    expect_equal slips [tool tracking::slips $errors 200e-12] 1
+    expect_equal slips [call tracking::slips $errors 200e-12] 1
 }
 
 case slip_early {
     set errors {{1 -10e-12} {2 -95e-12} {3 98e-12} {4 93e-12} {5 -99e-12}}
-    expect_equal slips [tool tracking::slips $errors 200e-12] 2
+    expect_equal slips [call tracking::slips $errors 200e-12] 2
 }
 
 case no_slip {
     set errors {{1 -40e-12} {2 -5e-12} {3 30e-12} {4 60e-12}}
-    expect_equal slips [tool tracking::slips $errors 200e-12] 0
+    expect_equal slips [call tracking::slips $errors 200e-12] 0
 }
 
 case statistics_worst_first {
     set errors {{1 -8e-12} {2 2e-12} {3 2e-12} {4 4e-12}}
-    set result [tool tracking::error_statistics $errors 0 10]
+    set result [call tracking::error_statistics $errors 0 10]
     expect_near peak [dict get $result peak] 8e-12 1e-18
     expect_near rms  [dict get $result rms] [expr {sqrt(88.0 / 4) * 1e-12}] 1e-18
     expect_near mean [dict get $result mean] 0.0 1e-18
@@ -122,7 +73,7 @@ case statistics_worst_first {
 
 case statistics_worst_last {
     set errors {{1 4e-12} {2 2e-12} {3 2e-12} {4 -8e-12} {20 50e-12}}
-    set result [tool tracking::error_statistics $errors 0 10]
+    set result [call tracking::error_statistics $errors 0 10]
     expect_near peak [dict get $result peak] 8e-12 1e-18
     expect_near mean [dict get $result mean] 0.0 1e-18
 }
@@ -146,13 +97,13 @@ proc staircase {codes} {
 
 case code_wrap_up {
     lassign [staircase {30 31 0 1}] times values
-    set track [tool tracking::code_track $times $values 1e-9 0.0]
+    set track [call tracking::code_track $times $values 1e-9 0.0]
     expect_equal codes [lmap pair $track {lindex $pair 1}] {30 31 32 33}
 }
 
 case code_wrap_down {
     lassign [staircase {1 0 31 30}] times values
-    set track [tool tracking::code_track $times $values 1e-9 0.0]
+    set track [call tracking::code_track $times $values 1e-9 0.0]
     expect_equal codes [lmap pair $track {lindex $pair 1}] {1 0 -1 -2}
 }
 
@@ -160,7 +111,7 @@ case code_between {
     lassign [staircase {3 4 5}] times values
     lset values 2 4.5
     lset values 3 4.5
-    expect_error {code reads 4.500 .* between two codes} {tool tracking::code_track $times $values 1e-9 0.0}
+    expect_error {code reads 4.500 .* between two codes} {call tracking::code_track $times $values 1e-9 0.0}
 }
 
 case slope_down {
@@ -169,19 +120,19 @@ case slope_down {
         lappend track [list [expr {$n * 1.6e-9}] [expr {7.0 - $n / 4.0}]]
     }
     lappend track {1e-6 100.0}
-    expect_near slope [tool tracking::slope $track 0.0 [expr {50 * 1.6e-9}]] [expr {-1.0 / 6.4e-9}] 1e3
+    expect_near slope [call tracking::slope $track 0.0 [expr {50 * 1.6e-9}]] [expr {-1.0 / 6.4e-9}] 1e3
 }
 
 case dither_held {
     set track {{1 8} {2 9} {3 8} {4 9} {5 8} {9 12}}
-    lassign [tool tracking::dither $track 0 6] span held
+    lassign [call tracking::dither $track 0 6] span held
     expect_equal span $span 1
     expect_equal held $held {8 9}
 }
 
 case dither_across_wrap {
     set track {{1 31} {2 32} {3 31} {4 33}}
-    lassign [tool tracking::dither $track 0 6] span held
+    lassign [call tracking::dither $track 0 6] span held
     expect_equal span $span 2
     expect_equal held $held {0 1 31}
 }
@@ -196,7 +147,7 @@ set known [file join $cases tracking_known.txt]
 # early from 3.2 ns, one code down every 3.2 ns. Least squares over five
 # whole steps of two samples each give 64 / 211.2 codes a ns, not 1 / 3.2.
 case known_offset_run {
-    lassign [tool tracking::measure $known 1953.125 3.2e-9] figures track held
+    lassign [call tracking::measure $known 1953.125 3.2e-9] figures track held
     expect_near error_peak_ps     [dict get $figures error_peak_ps] 4.0 0.01
     expect_near error_mean_ps     [dict get $figures error_mean_ps] -1.5 0.01
     expect_near error_rms_ps      [dict get $figures error_rms_ps] [expr {sqrt(11.0)}] 0.01
@@ -212,7 +163,7 @@ case known_offset_run {
 }
 
 case known_hold_run {
-    lassign [tool tracking::measure $known 0 3.2e-9] figures
+    lassign [call tracking::measure $known 0 3.2e-9] figures
     expect_equal dither_codes [dict get $figures dither_codes] 2
     expect_equal codes_held   [dict get $figures codes_held] 3
     if {[dict exists $figures code_slope_per_us]} {
@@ -225,19 +176,19 @@ case known_hold_run {
 # ----------------------------------------------------------------------------
 
 case missing_file {
-    expect_error {no such file} {tool tracking::measure [file join $cases no_such_file.txt] 100 3.2e-9}
+    expect_error {no such file} {call tracking::measure [file join $cases no_such_file.txt] 100 3.2e-9}
 }
 
 case missing_column {
-    expect_error {no column 'code'} {tool tracking::measure [file join $cases codes_known.txt] 100 3.2e-9}
+    expect_error {no column 'code'} {call tracking::measure [file join $cases codes_known.txt] 100 3.2e-9}
 }
 
 case garbled_number {
-    expect_error {line 101: '0.1x7' is not a number} {tool tracking::measure [file join $cases tracking_garbled.txt] 100 3.2e-9}
+    expect_error {line 101: '0.1x7' is not a number} {call tracking::measure [file join $cases tracking_garbled.txt] 100 3.2e-9}
 }
 
 case run_too_short {
-    expect_error {ends at .* before the measured interval} {tool tracking::measure $known 100 25e-9}
+    expect_error {ends at .* before the measured interval} {call tracking::measure $known 100 25e-9}
 }
 
 case missing_card {
@@ -278,6 +229,4 @@ case cases_up_to_date {
     file delete -force $folder
 }
 
-interp delete library
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
