@@ -288,21 +288,80 @@ just above it.
 11 Verilog-A model
 ==================
 
-The Verilog-A model forms the output from the I and Q inputs with
-code-dependent weights and one pole, without events. The model bench fits its
-weights and pole from array simulations at the same corner and compares the
-model's phase with the transistors at every code at typ (row
-model_agreement). The model runs the long code ramps of a tracking loop.
+The Verilog-A model (model/rotator_model.va, compiled by OpenVAF and loaded
+by ngspice through OSDI) forms the output from the I and Q inputs with a
+pair of weights for each code and one pole, without events:
+
+.. math::
+
+   s = w_I(c)\,v_I + w_Q(c)\,v_Q, \qquad
+   \tau \frac{dy}{dt} + y = s, \qquad
+   v_{out,p} - v_{out,n} = g\,y
+
+The code enters as five voltages, which become smooth bits around half the
+code supply, and the weights are blended over the 32 table entries, so a
+code step is continuous. The model bench fits the weights of every code from
+the summing node of the extracted array between its schematic buffers, at
+the same corner and through the same code steps as the sweep bench. The
+output lags the summing node by 75 to 95 degrees, mostly the delay of the
+limiting output buffer, which one pole cannot carry, so the pole takes that
+delay as its time constant and model and transistor phases are compared
+referred to code 0. The rows model_agreement (worst phase error over the 32
+codes at typ), model_dnl and model_inl are in the results table of section 5.
+
+The table gives the fitted pole and the model's amplitude spread at each
+corner (model bench, ``signoff sim``, model fitted to the extracted array).
+
+======  ==========  ====================  ========================
+Corner  Pole (GHz)  Weight spread (dB)    Worst phase error (deg)
+======  ==========  ====================  ========================
+typ     3.36        0.696                 0.47 (code 25)
+slow    3.00        0.702                 0.60 (code 9)
+fast    3.80        0.692                 0.42 (code 17)
+======  ==========  ====================  ========================
+
+``make tracking`` runs the model fitted at typ in a bang-bang loop. The loop
+samples a reference sine on every rising output edge, brings the early or
+late bit into the 625 MHz domain and moves the code by one when an up/down
+count reaches 4 or -4. The next table gives the runs of the model, not the
+transistors (``make tracking``, figures from 0.2 us on).
+
+=============================  ==================  ==============
+Figure                         100 ppm, 4 us       Fixed phase
+=============================  ==================  ==============
+Mean code slope (codes/us)     -16.02 (16.00 due)  none
+Phase error, peak (ps)         11.0                4.3
+Phase error, rms (ps)          4.5                 3.7
+Cycle slips                    0                   0
+Codes visited at the end       every code          8 and 9
+=============================  ==================  ==============
+
+The loop follows the 100 ppm offset at its mean slope within 0.2%, one code
+cycle every 2 us, and dithers between two neighbouring codes at a fixed
+phase. The model and its clocks carry no noise, so these errors come from the
+code steps and the loop's latency alone.
 
 12 Code logic
 =============
 
-The code logic is verified by three command benches, each at one corner: its
-self-checking testbench (bench logic, row logic_bench), an Icarus reset test
-that fails on any unknown output (bench reset, row logic_reset), and the
-kit's OpenROAD flow with slow and fast timing and a 5% derate (bench flow,
-rows flow_violations, setup_slack_slow, hold_slack_slow, setup_slack_fast
-and hold_slack_fast). Its current in active use is part of the power table.
+The code logic is verified by three command benches, each at one corner
+(rows in the results table of section 5). The self-checking testbench (bench
+logic, row logic_bench) holds the array's switch groups and judges every
+code's controls by the mapping rules: 26 units on, 12 to 14 on each input
+buffer, and net weights within 0.5 LSB of the ideal phase. It also checks all
+1,024 code pairs for a change of the controls on one code_clk edge, pd
+assertion and release at 32 phases of code_clk, and the code edge moved
+across the setup window, on the RTL, on the gate netlist and on the gate
+netlist with the slow and fast Liberty delays. The reset test (bench reset,
+row logic_reset) runs the gate netlist in Icarus from unknown flip-flops and
+counts unknown controls after pd. The kit's stock OpenROAD flow places and
+routes the logic with its drivers, and OpenSTA times the routed netlist at
+the slow and fast Liberty corners with a 5% derate (bench flow, rows
+flow_violations and the four slack rows). The flow bench also runs the
+testbench on the routed netlist with each corner's delays (rows
+logic_timed_slow and logic_timed_fast) and counts the loads on code_clk
+(row clock_stop_alone). The logic's current in active use is part of the
+power table.
 
 13 Views
 ========
@@ -324,9 +383,13 @@ Array GDS                     build/layout/rotator_array.gds                ``ma
 Array extracted netlist       build/signoff/rotator/cells/rotator_array     signoff (capacitance only)
 Code logic, RTL               rtl/rotator_logic.sv, rtl/rotator_drivers.sv  hand-written SystemVerilog
 Code logic, gate netlist      build/logic/rotator_logic.v and .spice        ``make logic`` (Yosys)
+Code logic, placed and        flow/ (configuration, constraints, script)    stock OpenROAD flow, run by the
+routed                                                                      flow bench
 Code logic, d_cosim view      spice/rotator_logic_cosim.spice,              hand-written, with the gate
                               rtl/rotator_logic_cosim.v                     netlist compiled by Icarus
-Verilog-A model               the model and its model bench                 fitted by the model bench
+Verilog-A model               model/rotator_model.va                        hand-written, compiled by
+                                                                            ``make model`` (OpenVAF)
+Model card                    model_card.spice of each model bench run      fitted by the model bench
 Testbenches                   benches/, one deck a bench, with their        hand-written ngspice decks
                               shared clock and ramp sources
 Sign-off configuration        signoff/rotator.toml,                         hand-written

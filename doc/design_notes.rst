@@ -793,6 +793,27 @@ Each failure below was met on the way, with its cause and the fix.
     compared referred to code 0 (section 13).
 48. OpenVAF rejects array parameters, so the model's 64 weights are named
     parameters (wi0 to wi31, wq0 to wq31).
+49. The first noise run stopped with exit 1 and no message, because its
+    input source had no AC value. The deck sets ``ac = 1`` on it by alter.
+50. A ``.save`` line left ``.noise`` with nothing saved. The noise deck saves
+    nothing and writes the summing node by ``wrdata``.
+51. ngspice labels the per-device total lines of OSDI devices wrongly (one
+    rppd showed 3.0e-4 V against a true 2.2e-4 V). The jitter post sums the
+    per-source lines and checks the sum against onoise_total within 1%.
+52. The first noise run of code 0 with Q at its peak took code 23's controls,
+    left set by the loop before it. That run now follows code 0's transient.
+53. ``signoff sim`` exits 1 on any missed row, which stopped the sensitivity
+    runs at the first one (the output swing row is missed at every corner).
+    The target passes exit 1 only where the log shows a missed row, and the
+    table then needs every figure.
+54. In ngspice control lines ``$code.txt`` reads as a variable named
+    code.txt. The deck writes ``{$code}.txt``.
+55. A sine source's operating point is its value at time zero, phase
+    included, so Q sat at its peak in the first all-common-mode noise run.
+    Those runs set the swing to 0 by alterparam and reset.
+56. At 4 and 4.5 GHz the 0.6 ns window of a 1.4 ns code step holds fewer than
+    two whole clock periods, and the phase measurement stops as it must.
+    The sensitivity runs step the code every 1.6 ns at those frequencies.
 
 13 Model and tracking loop
 ==========================
@@ -1112,6 +1133,21 @@ The table gives the CPU time of one run of each bench on this machine.
      - 2.3 min
 
 Together they take about 2.5 minutes of CPU, against a budget of 10.
+
+The SPICE views of the logic and its drivers are written by Yosys's own
+write_spice. Its cells come from blackbox modules that the conversion script
+makes from the kit's .subckt lines, so every instance takes the kit's node
+order, and the supplies are added as ports and joined to every cell. A test
+converts one a21oi behind a 3-bit bus and checks its truth table in ngspice,
+which catches a swapped pin or bit order (make test). With the new views the
+powerdown bench at fast gave 4.3859 uA and the rotate bench at typ gave
+32 codes in place, 9.61459 mA, 0.331757 LSB of DNL and 0.212821 LSB of INL,
+each the same to the last printed digit as the CI sign-off run before the
+change (``signoff sim``, extracted array). The sweep bench at typ moved by
+up to 0.08 degrees in the phase of a code and from 0.6956 to 0.6990 dB of
+amplitude spread, with DNL unchanged at 0.358 LSB, because write_spice
+orders the 16 driver instances differently and the solver takes another
+path through the same circuit (section 11).
 
 15 Open items
 =============
