@@ -279,9 +279,9 @@ every device's sources is checked against the total within 1%. The
 summing-node loads are the largest resistor contributors at code 0,
 followed by the loads of the I input buffer and the return resistors of the
 output buffer's first coupling (per-device summary of the typ run). The
-noise bench is part of the sign-off configuration and prints these figures
-at every corner, with no row on them. The run that made the table is named
-just above it.
+noise bench stands in the sign-off configuration with no row on it, so
+``signoff run`` skips it, and ``make noise`` runs it at every corner through
+``signoff sim``. The run that made the table is named just above it.
 
 .. include:: jitter_table.rst
 

@@ -180,12 +180,23 @@ every 1.4 ns, and rotate starts its ramp 45 ns after release (section 11).
    * - sweep of the array's own configuration
      - 5 min
      - as sweep (the same deck)
+   * - model (array run, fit, model run)
+     - 10 min
+     - 1.6 to 2.0 min (slow 1.5 to 1.9, fast 1.2 to 1.3)
+   * - noise
+     - 1 min
+     - about 35 s
+   * - logic, reset and flow together
+     - 10 min
+     - about 2.5 min (flow 2.3 min on 2 threads)
 
 The rotate bench misses its 6 minute budget. Its logic run holds the gate
 netlist as 1,100 kit transistors through the whole 32-code ramp, at a largest
 step of 100 ps (10 ps gave the same current within 0.1% at 1.3 times the
 time), and the macro deck runs 98 ns of the whole circuit at 10 ps. The
-whole ``.ci/run`` took 14.6 minutes (875 s) on 8 cores on a clean clone.
+whole ``.ci/run`` took 19.0 minutes (1137 s) on 8 cores on a clean clone,
+against its budget of 30, with the model, logic and flow benches and three
+planted faults (144 s of the run for the faults).
 
 4 Operating points
 ==================
@@ -1147,7 +1158,9 @@ change (``signoff sim``, extracted array). The sweep bench at typ moved by
 up to 0.08 degrees in the phase of a code and from 0.6956 to 0.6990 dB of
 amplitude spread, with DNL unchanged at 0.358 LSB, because write_spice
 orders the 16 driver instances differently and the solver takes another
-path through the same circuit (section 11).
+path through the same circuit (section 11). In the CI sign-off run after the
+change, the worst mismatch sample at slow read 0.446 LSB of rising-edge DNL
+against 0.441 before, and 0.467 LSB of falling-edge DNL against 0.468.
 
 15 Open items
 =============
@@ -1164,12 +1177,19 @@ The items below were found and are left open.
   the array tail, at three times the load on the control drivers.
 - The wiring of the drawn array adds 0.052 LSB of DNL at typ against a
   budget of 0.02 LSB, and the offset term takes 0.10 to 0.15 LSB against 0.08
-  LSB, so the mismatch rows hold with 0.032 and 0.059 LSB of margin
+  LSB, so the mismatch rows hold with 0.033 and 0.054 LSB of margin
   (section 8).
 - The rotate bench takes about 9.5 minutes at typ against its budget of 6
   (section 3).
-- The logic draws 0.58 mA at typ while rotating, over the plan's 0.45 mA, and
+- The logic draws 0.58 mA at typ while rotating, over the plan's 0.55 mA, and
   its drivers take 3.4 uA of the power-down current at fast (section 5).
+- The amplitude spread reaches the 1 dB limit with 3 degrees of quadrature
+  error or 10% of amplitude imbalance at the input clocks (datasheet,
+  section 9), so the quadrature generator that comes next must hold
+  both below that.
+- signoff reports every figure of the models configuration as "on the
+  schematic", including those of benches that run the extracted array. The
+  datasheet's results table decides the source from the decks instead.
 - pd_n drives 15 pins from an inv_1, over the Liberty fanout limit of 8
   (OpenSTA on the routed netlist at both corners). When pd rises, the
   controls that reset to 0 stay off only because the synchronizer's last

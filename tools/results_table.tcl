@@ -15,6 +15,14 @@ namespace eval results {
         rotate.logic_current_ma benches/rotate_logic.sp
         rotate.*                benches/rotate.sp
     }
+
+    # Command benches whose figures come from no transistor deck
+    variable command_sources {
+        model.* "model, fitted to the extracted array"
+        logic.* "logic, RTL and gates"
+        reset.* "logic, gates"
+        flow.*  "logic, routed"
+    }
 }
 
 proc results::fail {message} {
@@ -188,6 +196,12 @@ proc results::figure_source {config figure drawn} {
         if {[dict exists $entry deck]} {
             set deck [dict get $entry deck]
         } else {
+            variable command_sources
+            foreach {pattern source} $command_sources {
+                if {[string match $pattern $figure]} {
+                    return $source
+                }
+            }
             set deck ""
             foreach {pattern path} $command_decks {
                 if {[string match $pattern $figure]} {
@@ -307,7 +321,14 @@ proc results::table {config_path values_path output} {
         set name [dict get $spec name]
         set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
         set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
-        if {[dict exists $spec max]} {
+        if {[dict exists $spec max] && [dict exists $spec min]} {
+            set bound max
+            if {[dict get $spec min] == [dict get $spec max]} {
+                set limit "exactly [dict get $spec max]$unit"
+            } else {
+                set limit "[dict get $spec min] to [dict get $spec max]$unit"
+            }
+        } elseif {[dict exists $spec max]} {
             set bound max
             set limit "at most [dict get $spec max]$unit"
         } elseif {[dict exists $spec min]} {

@@ -20,8 +20,28 @@ deck = "tests/cases/tables/sweep.sp"
 name = "ref"
 deck = "tests/cases/tables/ref.sp"
 
+# a command whose figures come from a fitted model, not from a deck
+[[bench]]
+name    = "model"
+cell    = "unit_array"
+command = "tclsh fit.tcl"
+
 [[spec]]
 name   = "swing"
 figure = "sweep.peak"
 min    = 0.2
 unit   = "V"
+
+[[spec]]
+name    = "agreement"
+figure  = "model.phase_error_deg"
+max     = 2.0
+unit    = "deg"
+corners = ["typ"]
+
+[[spec]]
+name    = "loads"
+figure  = "ref.loads"
+min     = 1
+max     = 1
+corners = ["typ"]

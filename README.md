@@ -30,31 +30,35 @@ other block is a schematic.
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows. The figures come from one sign-off run of
-CI (`.ci/run` on a clean clone, whose `signoff run` ended SIGNOFF OPEN for signoff/rotator.toml and SIGNOFF PASS for
-signoff/rotator_array.toml). Every bench that holds the array (sweep, rotate, wake, powerdown) runs its extracted
-netlist (capacitance only) between schematic blocks, which signoff reports as "on the schematic". The reference and
-bias_loop benches hold no array, so their figures are schematic alone. The clocks are 5 GHz sines of 300 mV
-peak-to-peak differential from 50 ohm. The model does not exist yet. doc/design_notes.rst gives the figures at every
-corner.
+The table gives every row of the specification and the project's own rows, with the worst figure over the corners
+that each row names. The figures come from one sign-off run of CI (`.ci/run` on a clean clone, whose `signoff run`
+ended SIGNOFF OPEN for signoff/rotator.toml, with output_swing the one open row, and SIGNOFF PASS for
+signoff/rotator_array.toml). Every bench that holds the array (sweep, rotate, wake, powerdown, model) runs its
+extracted netlist (capacitance only) between schematic blocks, which signoff reports as "on the schematic". The
+clocks are 5 GHz sines of 300 mV peak-to-peak differential from 50 ohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives every figure at each corner and in the mismatch run, with the wake, power, output, input sensitivity and
+jitter estimate, and doc/design_notes.rst records how they were reached.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | dnl | at most 0.5 LSB, every corner, extracted array | 0.358 LSB | typ (slow 0.353, fast 0.318) | extracted array | met, 0.142 LSB margin |
 | inl | at most 1 LSB, every corner | 0.204 LSB | slow and typ | extracted array | met, 0.796 LSB margin |
-| amplitude_spread | at most 1 dB, every corner | 0.701 dB | slow | extracted array | met, 0.299 dB margin |
-| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.441 LSB | slow, sample 1 | extracted array | met, 0.059 LSB margin |
+| amplitude_spread | at most 1 dB, every corner | 0.701 dB | slow (typ 0.699, fast 0.692) | extracted array | met, 0.299 dB margin |
+| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.446 LSB | slow, sample 1 | extracted array | met, 0.054 LSB margin |
 | dnl_stretch | at most 0.25 LSB, typ (stretch) | 0.358 LSB | typ | extracted array | missed (stretch, gates nothing) |
 | rotation_typical | 32 codes within 1 LSB, typ | 32 | typ | extracted array | met |
 | rotation | 32 codes within 1 LSB, every corner | 32 | every corner | extracted array | met |
-| active_current | at most 10 mA, typ | 9.61 mA | typ | extracted array | met, 9.61RGIN mA margin |
+| active_current | at most 10 mA, typ | 9.61 mA | typ | extracted array, logic as transistors | met, 0.39 mA margin |
 | wake_phase | at most 1 LSB 50 ns after release | 0.075 LSB | typ (slow 0.047, fast 0.072) | extracted array | met, 0.925 LSB margin |
-| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9988 | typ and fast | extracted array | met, 0.099 margin |
+| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9988 | typ | extracted array | met, 0.099 margin |
 | powerdown_current | at most 5 uA, fast | 4.39 uA | fast | extracted array | met, 0.61 uA margin |
 | reference_startup | at most 20 ns | 5.15 ns | slow (typ 3.71, fast 2.07) | schematic | met, 14.85 ns margin |
-| model_agreement | at most 2 degrees, typ | none | | model | pending: the model is not built yet |
-| logic_bench, logic_reset | no failure, no unknown output | none | | | pending: not built yet |
-| flow_violations and slacks | no violation, no negative slack at slow and fast | none | | | pending: the flow is not built yet |
+| model_agreement | at most 2 degrees, typ | 0.47 deg | typ (code 25) | model against extracted array | met, 1.53 degree margin |
+| logic_bench | no failed check | 0 | one run (RTL, gates, gates with slow and fast delays) | logic netlist | met |
+| logic_reset | no unknown output after pd | 0 | one run | gate netlist in Icarus | met |
+| flow_violations | no routing violation | 0 | one run | routed logic | met |
+| setup_slack_slow, hold_slack_slow | at least 0 ns, 5% derate | 0.096 and 0.447 ns | slow Liberty | routed logic | met |
+| setup_slack_fast, hold_slack_fast | at least 0 ns, 5% derate | 0.693 and 0.150 ns | fast Liberty | routed logic | met |
 
 The project's own rows are below. The array's own configuration (signoff/rotator_array.toml) holds the dnl row on the
 extracted array between the transistor buffers at every corner (0.357 LSB at slow, 0.143 LSB margin), with DRC clean,
@@ -63,18 +67,22 @@ LVS matched and its planted layout fault caught. The array measures 124.53 by 38
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | dnl_falling | at most 0.5 LSB, every corner | 0.359 LSB | slow | extracted array | met, 0.141 LSB margin |
-| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.468 LSB | slow, sample 5 | extracted array | met, 0.032 LSB margin |
+| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.467 LSB | slow, sample 5 | extracted array | met, 0.033 LSB margin |
 | output_swing | at least 0.2 V peak differential at the weakest code | 0.091 V | fast (slow 0.126, typ 0.111) | extracted array | unmet, pending after three attempts |
 | duty_error | printed, no limit (stretch row of 3.6 degrees) | 1.09 deg | slow | extracted array | printed |
-| duty_error_mismatch | printed, no limit (stretch row of 3.6 degrees) | 25.8 deg | slow, sample 4 | extracted array | printed (14 of 16 samples over 3.6) |
+| duty_error_mismatch | printed, no limit (stretch row of 3.6 degrees) | 25.7 deg | slow, sample 4 | extracted array | printed (14 of 16 samples over 3.6) |
 | bias_phase_margin | at least 45 degrees, every corner | 81.4 deg | typ and fast (slow 83.4) | schematic | met, 36.4 degree margin |
 | active_current_logic | at least 0.1 mA, typ | 0.58 mA | typ | schematic (logic) | met |
+| model_dnl | at most 0.5 LSB, every corner | 0.302 LSB | slow and typ (fast 0.299) | model fitted to the extracted array | met, 0.198 LSB margin |
+| model_inl | at most 1 LSB, every corner | 0.170 LSB | fast (slow 0.167, typ 0.168) | model fitted to the extracted array | met, 0.830 LSB margin |
+| logic_timed_slow, logic_timed_fast | no failed check on the routed netlist with slow and fast delays | 0 | one run | routed logic | met |
+| clock_stop_alone | exactly one cell on code_clk after the flow | 1 | one run | routed logic | met |
 
-Each figure is the worst over the corners that its row names. The active current is the macro deck's 9.03 mA
-plus 0.58 mA of the logic run as kit transistors through the same code ramp. The output buffer does not reach 0.2 V:
-its three attempts and the reason are in the design notes, section 9.
-
-A row marked pending is listed in signoff/pending with its reason.
+The active current is the macro deck's 9.03 mA plus 0.58 mA of the logic run as kit transistors through the same code
+ramp. The output buffer does not reach 0.2 V: its three attempts and the reason are in the design notes, section 9.
+The model is compared with the transistors with both phases referred to code 0, because the output buffer's delay is
+more than one pole can carry (design notes, section 13). A row marked pending is listed in signoff/pending with its
+reason.
 
 ## 3 Ports
 
@@ -103,14 +111,27 @@ The main job runs the rotate bench at the typical corner: power-down release, th
 
     make rotate
 
-The tests (the phase measurement's cases) run with
+The tests (the phase, model fit, tracking, jitter and datasheet table measurements, and the SPICE view of the
+logic checked in ngspice) run with
 
     make test
 
-`.ci/run` builds everything from source (the logic, the sweep pattern and the array's layout), runs `make test` and
-then `signoff run` on each configuration in signoff/. It also needs ngspice, Yosys (with read_slang), Icarus Verilog,
-Magic, KLayout and the IHP SG13G2 kit under $PDK_ROOT. `make layout` draws the array, and `make layout-png` renders
-doc/rotator_array_layout.png from it.
+`.ci/run` builds everything from source (the logic and its SPICE views, the sweep pattern, the array's layout and the
+Verilog-A model), runs `make test` and then `signoff run` on each configuration in signoff/. It also needs ngspice,
+Yosys (with read_slang), Icarus Verilog, Magic, KLayout, OpenVAF, OpenROAD with OpenSTA and the OpenROAD flow scripts
+($FLOW_HOME), and the IHP SG13G2 kit under $PDK_ROOT.
+
+The targets below are run by hand and are not part of CI. Their results are recorded in the design notes and the
+datasheet.
+
+| Target | What it does |
+|---|---|
+| `make tracking` | fits the model at typ and runs it in a bang-bang loop, 100 ppm offset and fixed phase |
+| `make sensitivity` | sweep bench with quadrature error, Q amplitude imbalance and clock frequency moved |
+| `make noise` | the noise bench at each corner, for the jitter estimate |
+| `make datasheet-tables plots` | datasheet tables and plots from the last `signoff run` (installs matplotlib in a venv under build/) |
+| `make logic-bench reset-test logic-flow` | the logic's testbench, reset test and flow outside sign-off |
+| `make layout layout-png` | draws the array and renders doc/rotator_array_layout.png |
 
 ## 5 Files
 
@@ -120,9 +141,12 @@ The repository holds the views below.
 |---|---|
 | spice/ | one hand-written subcircuit a block, the top level (rotator.spice) and the d_cosim view of the logic |
 | layout/ | the array's Magic Tcl script and its KLayout helpers |
-| rtl/ | code logic and control drivers in SystemVerilog, and the d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, with their shared clock and ramp sources |
-| tools/ | phase measurement, bench post-processing, netlist conversion and the sweep pattern generator (Tcl) |
-| tests/ | tests of the phase measurement, their inputs in tests/cases/, planted faults in tests/faults/ |
+| rtl/ | code logic and control drivers in SystemVerilog, their wrapper for the flow, and the d_cosim wrapper |
+| model/ | the Verilog-A model |
+| benches/ | ngspice decks, one a bench, with their shared sources, and the tracking loop's logic |
+| tb/ | the logic's self-checking testbench and reset test, with their scripts |
+| flow/ | configuration, constraints and script of the stock OpenROAD flow on the logic |
+| tools/ | phase measurement, bench post-processing, model fit, tracking and jitter measurement, datasheet tables and plots, SPICE conversion of the logic and the sweep pattern generator |
+| tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn array), the locked limits and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet with its generated tables and plots, design review, design notes and the layout picture |
