@@ -223,10 +223,10 @@ The polyphase quadrature generator ahead of the macro will leave quadrature
 error and amplitude imbalance on its clocks. The bench clocks take three
 parameters for this: ``quad_error`` (degrees, Q late when positive),
 ``q_gain`` (Q amplitude relative to I) and ``freq``. Their defaults leave
-every bench exactly as it was. A sweep run at typ with the parameters in
-place (``signoff sim`` of the sweep bench, extracted array) printed every
-figure of its post-processing log identical to the typ sweep of the CI
-sign-off run, to the last printed digit.
+every bench exactly as it was. The nominal runs of ``make sensitivity`` at
+typ and slow printed every figure of their post-processing logs identical to
+the sweep bench of the CI sign-off run at the same corners, to the last
+printed digit.
 
 ``make sensitivity`` runs the sweep bench at typ and slow with one parameter
 moved at a time, through ``signoff sim`` with ``--at NAME=VALUE``, which
