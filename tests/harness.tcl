@@ -125,6 +125,38 @@ proc expect_error {pattern body} {
 }
 
 # ----------------------------------------------------------------------------
+# Generated cases
+# ----------------------------------------------------------------------------
+
+# Runs a case generator into a scratch folder, and expects each file that it
+# writes (pattern relative to that folder) to stand unchanged in tests/cases.
+proc expect_fresh_cases {generator pattern} {
+    global tclsh cases problems
+    close [file tempfile scratch]
+    file delete $scratch
+    set folder [file join [file dirname $scratch] [file rootname $generator]_[pid]]
+    file mkdir $folder
+    exec $tclsh [file join $cases $generator] $folder
+    foreach path [glob -directory $folder $pattern] {
+        set name [string range $path [string length $folder/] end]
+        set channel [open $path r]
+        set fresh [read $channel]
+        close $channel
+        if {![file exists [file join $cases $name]]} {
+            lappend problems "$name is not in tests/cases"
+            continue
+        }
+        set channel [open [file join $cases $name] r]
+        set kept [read $channel]
+        close $channel
+        if {$fresh ne $kept} {
+            lappend problems "$name differs from a fresh run of $generator"
+        }
+    }
+    file delete -force $folder
+}
+
+# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 

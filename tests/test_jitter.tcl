@@ -80,28 +80,7 @@ case missing_folder {
 # ----------------------------------------------------------------------------
 
 case cases_up_to_date {
-    close [file tempfile scratch]
-    file delete $scratch
-    set folder [file join [file dirname $scratch] jitter_cases_[pid]]
-    file mkdir $folder
-    exec $tclsh [file join $cases make_jitter_cases.tcl] $folder
-    foreach path [glob -directory $folder */*] {
-        set name [file join [file tail [file dirname $path]] [file tail $path]]
-        set channel [open $path r]
-        set fresh [read $channel]
-        close $channel
-        if {![file exists [file join $cases $name]]} {
-            lappend problems "$name is not in tests/cases"
-            continue
-        }
-        set channel [open [file join $cases $name] r]
-        set kept [read $channel]
-        close $channel
-        if {$fresh ne $kept} {
-            lappend problems "$name differs from a fresh run of make_jitter_cases.tcl"
-        }
-    }
-    file delete -force $folder
+    expect_fresh_cases make_jitter_cases.tcl {*/*}
 }
 
 finish

@@ -314,28 +314,7 @@ case library_use {
 }
 
 case cases_up_to_date {
-    close [file tempfile scratch]
-    file delete $scratch
-    set folder [file join [file dirname $scratch] phase_cases_[pid]]
-    file mkdir $folder
-    exec $tclsh [file join $cases make_cases.tcl] $folder
-    foreach path [glob -directory $folder *.txt] {
-        set name [file tail $path]
-        set channel [open $path r]
-        set fresh [read $channel]
-        close $channel
-        if {![file exists [file join $cases $name]]} {
-            lappend problems "$name is not in tests/cases"
-            continue
-        }
-        set channel [open [file join $cases $name] r]
-        set kept [read $channel]
-        close $channel
-        if {$fresh ne $kept} {
-            lappend problems "$name differs from a fresh run of make_cases.tcl"
-        }
-    }
-    file delete -force $folder
+    expect_fresh_cases make_cases.tcl {*.txt}
 }
 
 finish

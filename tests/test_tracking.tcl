@@ -209,24 +209,7 @@ case missing_card {
 # ----------------------------------------------------------------------------
 
 case cases_up_to_date {
-    close [file tempfile scratch]
-    file delete $scratch
-    set folder [file join [file dirname $scratch] tracking_cases_[pid]]
-    file mkdir $folder
-    exec $tclsh [file join $cases make_tracking_cases.tcl] $folder
-    foreach path [glob -directory $folder *.txt] {
-        set name [file tail $path]
-        set channel [open $path r]
-        set fresh [read $channel]
-        close $channel
-        set channel [open [file join $cases $name] r]
-        set kept [read $channel]
-        close $channel
-        if {$fresh ne $kept} {
-            lappend problems "$name differs from a fresh run of make_tracking_cases.tcl"
-        }
-    }
-    file delete -force $folder
+    expect_fresh_cases make_tracking_cases.tcl {*.txt}
 }
 
 finish
