@@ -23,47 +23,6 @@ proc model::fail {message} {
 # Phasors and weights
 # ----------------------------------------------------------------------------
 
-# Fourier coefficient {real imaginary} of one column at the fundamental
-# over [start, end], which must span whole periods. A signal
-# cos(w t - phi) gives exp(-j phi).
-proc model::phasor {times values start end periods} {
-    variable pi
-
-    set omega [expr {2.0 * $pi * $periods / ($end - $start)}]
-    set point_times [list $start]
-    set point_values [list [phase::value_at $times $values $start]]
-    set first [expr {[phase::last_at_or_before $times $start] + 1}]
-    set last [phase::last_at_or_before $times $end]
-    foreach time [lrange $times $first $last] value [lrange $values $first $last] {
-        if {$time > $start && $time < $end} {
-            lappend point_times $time
-            lappend point_values $value
-        }
-    }
-    lappend point_times $end
-    lappend point_values [phase::value_at $times $values $end]
-
-    # trapezoidal sum
-    set real 0.0
-    set imaginary 0.0
-    set previous_time $start
-    set previous_real [lindex $point_values 0]
-    set previous_imaginary 0.0
-    foreach time [lrange $point_times 1 end] value [lrange $point_values 1 end] {
-        set angle [expr {$omega * ($time - $start)}]
-        set this_real [expr {$value * cos($angle)}]
-        set this_imaginary [expr {-$value * sin($angle)}]
-        set half_step [expr {0.5 * ($time - $previous_time)}]
-        set real [expr {$real + $half_step * ($this_real + $previous_real)}]
-        set imaginary [expr {$imaginary + $half_step * ($this_imaginary + $previous_imaginary)}]
-        set previous_time $time
-        set previous_real $this_real
-        set previous_imaginary $this_imaginary
-    }
-    set scale [expr {2.0 / ($end - $start)}]
-    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
-}
-
 proc model::divide {numerator denominator} {
     lassign $numerator a b
     lassign $denominator c d
@@ -105,7 +64,7 @@ proc model::fit_weights {path options {columns {ref qref sum}}} {
         set low [lindex $refs 0]
         set high [lindex $refs end]
         foreach name {ref qref sum} column $columns {
-            set vector($name) [phasor $times [dict get $waves $column] $low $high $periods]
+            set vector($name) [phase::phasor $times [dict get $waves $column] $low $high $periods]
         }
         lassign $vector(ref) ref_real ref_imaginary
         if {hypot($ref_real, $ref_imaginary) <= 0.0} {

@@ -216,9 +216,10 @@ proc phase::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# Fundamental amplitude (volts peak) over [start, end], which must span a
-# whole number of periods. Trapezoidal integration over the samples.
-proc phase::fundamental {times values start end periods} {
+# Fourier coefficient {real imaginary} at the fundamental over [start, end],
+# which must span a whole number of periods. Trapezoidal integration over
+# the samples. A signal cos(w t - phi) gives exp(-j phi).
+proc phase::phasor {times values start end periods} {
     variable pi
 
     set omega [expr {2.0 * $pi * $periods / ($end - $start)}]
@@ -235,24 +236,30 @@ proc phase::fundamental {times values start end periods} {
     lappend point_times $end
     lappend point_values [value_at $times $values $end]
 
-    set cosine_sum 0.0
-    set sine_sum 0.0
+    set real 0.0
+    set imaginary 0.0
     set previous_time $start
-    set previous_cosine [lindex $point_values 0]
-    set previous_sine 0.0
+    set previous_real [lindex $point_values 0]
+    set previous_imaginary 0.0
     foreach time [lrange $point_times 1 end] value [lrange $point_values 1 end] {
         set angle [expr {$omega * ($time - $start)}]
-        set cosine [expr {$value * cos($angle)}]
-        set sine [expr {$value * sin($angle)}]
+        set this_real [expr {$value * cos($angle)}]
+        set this_imaginary [expr {-$value * sin($angle)}]
         set half_step [expr {0.5 * ($time - $previous_time)}]
-        set cosine_sum [expr {$cosine_sum + $half_step * ($cosine + $previous_cosine)}]
-        set sine_sum [expr {$sine_sum + $half_step * ($sine + $previous_sine)}]
+        set real [expr {$real + $half_step * ($this_real + $previous_real)}]
+        set imaginary [expr {$imaginary + $half_step * ($this_imaginary + $previous_imaginary)}]
         set previous_time $time
-        set previous_cosine $cosine
-        set previous_sine $sine
+        set previous_real $this_real
+        set previous_imaginary $this_imaginary
     }
     set scale [expr {2.0 / ($end - $start)}]
-    return [expr {hypot($scale * $cosine_sum, $scale * $sine_sum)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
+}
+
+# Fundamental amplitude (volts peak) over whole periods
+proc phase::fundamental {times values start end periods} {
+    lassign [phasor $times $values $start $end $periods] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 # ----------------------------------------------------------------------------
