@@ -119,18 +119,13 @@ exit
 set plain_netlist [file join $run rotator_control_plain.v]
 write_text $plain_netlist [plain_verilog $netlist]
 
-# The controls settle within SETTLE_PS of the clock edge or of pd, and the
-# code register must take a whole code outside 800 ps of the edge.
+# The routed netlist with its wires gets wider limits than the synthesized
+# one (tb/run_logic.tcl).
 set timed [dict create]
 foreach corner {slow fast} {
     set sdf [file join $run ${corner}_plain.sdf]
     write_text $sdf [plain_sdf [read_text [file join $run $corner.sdf]]]
-    set options [list -gspecify -ginterconnect -DCONTROL_TOP -DSDF_FILE=\"$sdf\" \
-        -Protator_logic_tb.SETTLE_PS=1400 -Protator_logic_tb.SPREAD_PS=200 \
-        -Protator_logic_tb.SKEW_PS=0 \
-        -Protator_logic_tb.WINDOW_LOW_PS=-800 -Protator_logic_tb.WINDOW_HIGH_PS=800 \
-        -Protator_logic_tb.SWEEP_LOW_PS=-1000 -Protator_logic_tb.SWEEP_HIGH_PS=1000 \
-        -Protator_logic_tb.SWEEP_STEP_PS=10]
+    set options [timed_options $sdf 1400 800 1000 -DCONTROL_TOP]
     set figures [simulate $run timed_$corner rotator_logic_tb \
         [list [file join $root tb rotator_logic_tb.sv] $plain_netlist] $options \
         {failures control_spread_ps}]

@@ -69,14 +69,7 @@ exit
     }
     write_text $sdf [plain_sdf [read_text $sdf.raw]]
 
-    # The controls settle within SETTLE_PS of the clock edge or of pd. The
-    # code register must take a whole code outside 600 ps of the edge.
-    set options [list -gspecify -ginterconnect -DSDF_FILE=\"$sdf\" \
-        -Protator_logic_tb.SETTLE_PS=1200 -Protator_logic_tb.SPREAD_PS=200 \
-        -Protator_logic_tb.SKEW_PS=0 \
-        -Protator_logic_tb.WINDOW_LOW_PS=-600 -Protator_logic_tb.WINDOW_HIGH_PS=600 \
-        -Protator_logic_tb.SWEEP_LOW_PS=-800 -Protator_logic_tb.SWEEP_HIGH_PS=800 \
-        -Protator_logic_tb.SWEEP_STEP_PS=10]
+    set options [timed_options $sdf 1200 600 800]
     set figures [simulate $work logic_gate_$corner rotator_logic_tb \
         [list $testbench $plain_gate] $options {failures control_spread_ps}]
     dict set failures gate_$corner [dict get $figures failures]

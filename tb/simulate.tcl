@@ -86,6 +86,19 @@ proc simulate {work name top sources options figures} {
     return $found
 }
 
+# Icarus options of a testbench run with SDF delays. The controls settle
+# within settle_ps of the clock edge or of pd, the code register must take a
+# whole code outside window_ps of the edge, and the code edge is swept over
+# twice that in 10 ps steps.
+proc timed_options {sdf settle_ps window_ps sweep_ps {defines {}}} {
+    return [list -gspecify -ginterconnect {*}$defines -DSDF_FILE=\"$sdf\" \
+        -Protator_logic_tb.SETTLE_PS=$settle_ps -Protator_logic_tb.SPREAD_PS=200 \
+        -Protator_logic_tb.SKEW_PS=0 \
+        -Protator_logic_tb.WINDOW_LOW_PS=-$window_ps -Protator_logic_tb.WINDOW_HIGH_PS=$window_ps \
+        -Protator_logic_tb.SWEEP_LOW_PS=-$sweep_ps -Protator_logic_tb.SWEEP_HIGH_PS=$sweep_ps \
+        -Protator_logic_tb.SWEEP_STEP_PS=10]
+}
+
 # Icarus reads no escaped names from SDF, so the names lose their brackets
 # and dots in copies of the netlist and of each SDF, the same way in both.
 proc plain_verilog {text} {
