@@ -226,6 +226,17 @@ case wake_known {
     expect_figure $result amplitude_ratio [expr {1.0 - 0.5 * exp(-3.65 / 2.0)}] 0.001
 }
 
+# out_rising's swing first reaches 0.9 of its settled value in the ref
+# period that starts 4.25 ns after release, where its own period starts
+# 4.275 ns after it. out holds its swing from release, so its time is the
+# first ref crossing after release (0.05 ns).
+case wake_output_rising {
+    set result [figures wake $wake --ref ref --out out_rising {*}$release]
+    expect_figure $result out_wake_ns 4.25 0.001
+    set result [figures wake $wake --ref ref --out out {*}$release]
+    expect_figure $result out_wake_ns 0.05 0.001
+}
+
 case wake_lsb_from_codes {
     set result [figures wake $wake --ref ref --out out --codes 16 {*}$release]
     expect_figure $result phase_error_lsb [expr {60.0 * exp(-3.65 / 1.5) / 22.5}] 0.01

@@ -500,6 +500,34 @@ proc phase::codes {path options} {
 # Wake
 # ----------------------------------------------------------------------------
 
+# Time from release to the end of the last ref period in which half the
+# peak-to-peak swing of out falls short of 0.9 of its settled value. Periods
+# start at the first ref crossing after release and end by the settled
+# window's end.
+proc phase::output_wake {record release end settled_peak} {
+    set threshold [expr {0.9 * $settled_peak}]
+    set times [dict get $record times]
+    set out [dict get $record out]
+    set crossings [inside [dict get $record ref_crossings] $release $end]
+    if {[llength $crossings] < 2} {
+        fail [format "no whole ref period between release at %.6g s and %.6g s" $release $end]
+    }
+    set awake [lindex $crossings 0]
+    foreach start [lrange $crossings 0 end-1] stop [lrange $crossings 1 end] {
+        set first [expr {[last_at_or_before $times $start] + 1}]
+        set last [last_at_or_before $times $stop]
+        set swing [lrange $out $first $last]
+        if {[llength $swing] < 2} {
+            fail [format "ref period from %.6g s holds fewer than two samples of out" $start]
+        }
+        set peak [expr {0.5 * ([tcl::mathfunc::max {*}$swing] - [tcl::mathfunc::min {*}$swing])}]
+        if {$peak < $threshold} {
+            set awake $stop
+        }
+    }
+    return [expr {$awake - $release}]
+}
+
 # Figures of a power-down release, as a list of name and value pairs
 proc phase::wake {path options} {
     set release [dict get $options release]
@@ -523,7 +551,9 @@ proc phase::wake {path options} {
                      [expr {$release + $settled_end}] 2]
 
     set error [expr {abs([wrap [expr {[dict get $early phase] - [dict get $settled phase]}]]) / $ideal}]
-    set figures [list phase_error_lsb $error]
+    set figures [list phase_error_lsb $error \
+                     out_wake_ns [expr {1e9 * [output_wake $record $release \
+                                                   [expr {$release + $settled_end}] [dict get $settled peak]]}]]
     if {[dict get $options sum] ne ""} {
         if {[dict get $settled amplitude] <= 0.0} {
             fail "sum has no fundamental in the settled window"

@@ -359,12 +359,27 @@ proc stepped_sum {start amplitude_knots time} {
     return [expr {$amplitude * (sin($angle) + $third_harmonic * sin(3.0 * $angle)) + $sum_offset}]
 }
 
+# out_rising holds out's shape 45 deg after ref, scaled in each of its own
+# periods n by 1 - 0.8 exp(-(s_n - 1 ns) / 2 ns), s_n being the period's
+# start, and exactly 1 from 7 ns on. It steps only at its own zeros.
+proc rising_out {start time} {
+    global out_shape period
+    set u [expr {($time - $start) / $period - 45.0 / 360.0}]
+    set age [expr {max($start + (floor($u) + 45.0 / 360.0) * $period - 1e-9, 0.0)}]
+    set scale 1.0
+    if {$age < 6e-9} {
+        set scale [expr {1.0 - 0.8 * exp(-$age / 2e-9)}]
+    }
+    return [expr {$scale * [shape_at $out_shape $u]}]
+}
+
 set segments [list {0.0 4.63e-9 20e-12} {4.63e-9 4.87e-9 5e-12} {4.87e-9 8.03e-9 20e-12} {8.03e-9 8.87e-9 5e-12} {8.87e-9 9.1e-9 20e-12}]
 set times [time_grid $segments [concat [knot_times $phase_knots] $period_starts]]
-write_case wake_known.txt {ref out sum} $times [list \
+write_case wake_known.txt {ref out sum out_rising} $times [list \
     [list ref_wave $ref_start] \
     [list out_wave $ref_start $phase_knots 1.0] \
-    [list stepped_sum $ref_start $amplitude_knots]]
+    [list stepped_sum $ref_start $amplitude_knots] \
+    [list rising_out $ref_start]]
 
 # ----------------------------------------------------------------------------
 # Falling edges, 32 codes
