@@ -57,6 +57,18 @@ case skewed_quadrature {
     }
 }
 
+# Behind a pole with w tau = 0.5 the weights must lead by its phase:
+# (wi - j wq)(1 + 0.5 j) gives wi + 0.5 wq and wq - 0.5 wi.
+case weights_behind_pole {
+    set tau [expr {0.5 * 0.2e-9 / (2.0 * acos(-1.0))}]
+    lassign [call model::fit_weights $known $options {ref qref sum} $tau] weights
+    foreach weight $weights expected $known_weights k {0 1 2 3 4 5 6 7} {
+        lassign $expected weight_i weight_q
+        expect_near "wi$k" [lindex $weight 0] [expr {$weight_i + 0.5 * $weight_q}] 0.002
+        expect_near "wq$k" [lindex $weight 1] [expr {$weight_q - 0.5 * $weight_i}] 0.002
+    }
+}
+
 case weight_phases {
     foreach weight $known_weights k {0 1 2 3 4 5 6 7} {
         lassign $weight weight_i weight_q
@@ -196,15 +208,21 @@ case error_worst_last {
     expect_equal code  $code 7
 }
 
-# Both are referred to code 0, so a common offset is no error, also when
-# it carries the phases across 360 degrees.
+# Both are referred to the I input, so a common offset is an error, also
+# when it carries the phases across 360 degrees.
 case error_across_zero {
-    set model [lmap phase $ideal {expr {fmod($phase + 350.0, 360.0)}}]
+    set model [lmap phase $ideal {expr {fmod($phase + 359.5, 360.0)}}]
     set transistor $ideal
     lset transistor 2 [expr {90.0 + 0.7}]
     lassign [call model::phase_error $model $transistor] worst code
-    expect_near  worst $worst 0.7 1e-9
+    expect_near  worst $worst 1.2 1e-9
     expect_equal code  $code 2
+}
+
+case error_common_offset {
+    set model [lmap phase $ideal {expr {$phase + 2.5}}]
+    lassign [call model::phase_error $model $ideal] worst
+    expect_near worst $worst 2.5 1e-9
 }
 
 # An error at code 0 moves every other code.

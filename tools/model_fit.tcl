@@ -30,12 +30,15 @@ proc model::divide {numerator denominator} {
     return [list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]]
 }
 
-# I and Q weight of every code from the summing node's fundamental over the
+# I and Q weight of every code from the fundamental of a node over the
 # whole ref periods of each settled window, and the mean ref period. The
-# summing-node phasor over the I input phasor is wi + wq times the Q input
-# phasor over the I input phasor. Columns are named ref, qref and sum.
-proc model::fit_weights {path options {columns {ref qref sum}}} {
+# node's phasor over the I input phasor is wi + wq times the Q input phasor
+# over the I input phasor, with the node's phasor first divided by the
+# response 1 / (1 + j w tau) of a pole that the weights will drive.
+# Columns are named ref, qref and sum.
+proc model::fit_weights {path options {columns {ref qref sum}} {tau 0.0}} {
     variable quadrature_limit
+    variable pi
 
     set count  [dict get $options codes]
     set start  [dict get $options start]
@@ -71,6 +74,8 @@ proc model::fit_weights {path options {columns {ref qref sum}}} {
             fail "code $k: the I input has no fundamental"
         }
         lassign [divide $vector(sum) $vector(ref)] real imaginary
+        set lead [expr {2.0 * $pi * $periods / ($high - $low) * $tau}]
+        lassign [list [expr {$real - $lead * $imaginary}] [expr {$imaginary + $lead * $real}]] real imaginary
         lassign [divide $vector(qref) $vector(ref)] quadrature_real quadrature_imaginary
         if {abs($quadrature_imaginary) < $quadrature_limit * hypot($quadrature_real, $quadrature_imaginary)} {
             fail "code $k: the Q input is not in quadrature with the I input"
@@ -118,8 +123,8 @@ proc model::spread {weights} {
 # summing node by the code-0 output phase less the code-0 weights' phase.
 # That lag is mostly the delay of the limiting buffer, which one pole would
 # carry only with a fraction of the path's bandwidth and far slower code
-# steps, so tau is set to the delay of the lag and phases are compared
-# referred to code 0.
+# steps, so tau is set to the delay of the lag, and the output's own weights
+# carry the rest of its phase.
 proc model::pole {output_phase weight_phase period} {
     if {$period <= 0.0} {
         fail "the clock period must be positive"
@@ -133,17 +138,15 @@ proc model::pole {output_phase weight_phase period} {
 }
 
 # Worst distance between model and transistor phases over the codes, both
-# referred to their code 0. Returns {degrees code}.
+# referred to the I input. Returns {degrees code}.
 proc model::phase_error {model transistor} {
     if {[llength $model] != [llength $transistor] || [llength $model] < 2} {
         fail "model and transistors give [llength $model] and [llength $transistor] phases"
     }
-    set model_0 [lindex $model 0]
-    set transistor_0 [lindex $transistor 0]
     set worst -1.0
     set k 0
     foreach model_phase $model transistor_phase $transistor {
-        set error [expr {abs([phase::wrap [expr {($model_phase - $model_0) - ($transistor_phase - $transistor_0)}]])}]
+        set error [expr {abs([phase::wrap [expr {$model_phase - $transistor_phase}]])}]
         if {$error > $worst} {
             set worst $error
             set worst_code $k
@@ -189,10 +192,11 @@ proc model::bench {} {
     set transistor [measure [concat codes [file join $folder model_array.txt] {--ref ref --out out --sum sum} $window]]
     set transistor_phases [phases $transistor $codes]
     set options [dict create codes $codes {*}[string map {-- {}} $window]]
-    lassign [fit_weights [file join $folder model_array.txt] $options] weights period
+    lassign [fit_weights [file join $folder model_array.txt] $options] sum_weights period
 
-    # pole
-    lassign [pole [lindex $transistor_phases 0] [weight_phase [lindex $weights 0]] $period] tau lag
+    # pole, then the output's weights behind it
+    lassign [pole [lindex $transistor_phases 0] [weight_phase [lindex $sum_weights 0]] $period] tau lag
+    lassign [fit_weights [file join $folder model_array.txt] $options {ref qref out} $tau] weights
     set card [file join $folder model_card.spice]
     set channel [open $card w]
     puts $channel [card $weights $tau $vdd]
