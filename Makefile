@@ -17,7 +17,7 @@ LOGIC    := build/logic
 CONFIG   := signoff/rotator.toml
 
 .DELETE_ON_ERROR:
-.PHONY: all logic pattern test rotate sweep signoff clean clean-logic
+.PHONY: all logic pattern test rotate supply sweep signoff clean clean-logic
 
 all: logic pattern layout model
 
@@ -175,6 +175,12 @@ test:
 rotate: all
 	signoff sim $(CONFIG) rotate --corner typ --samples 0 --out build/rotate
 	grep -h "^phase_code" build/rotate/spec/rotate/typ/command.log
+
+# Output delay and summing-node amplitude along a slow vdd ramp at typ, for
+# the datasheet's supply sensitivity.
+supply: all
+	signoff sim $(CONFIG) supply --corner typ --samples 0 -j 1 --out build/supply
+	grep -h "_per_10mv\|^supply_" build/supply/spec/supply/typ/post.log
 
 sweep: all
 	signoff sim $(CONFIG) sweep --corner typ --samples 0 --out build/sweep

@@ -246,6 +246,28 @@ case wake_lsb_from_codes {
 }
 
 # ----------------------------------------------------------------------------
+# Supply ramp
+# ----------------------------------------------------------------------------
+
+# 2 ps of delay and -1.5% of amplitude for 10 mV, as made by make_cases.tcl
+set supply [file join $cases supply_known.txt]
+set ramp   {--ref ref --out out --sum sum --supply supply --start 0.3e-9 --step 1e-9 --windows 10}
+
+case supply_known {
+    set result [figures supply $supply {*}$ramp]
+    expect_figure $result phase_ps_per_10mv          2.0 0.02
+    expect_figure $result amplitude_percent_per_10mv -1.5 0.02
+    expect_figure $result supply_low_v               1.155 0.001
+    expect_figure $result supply_high_v              1.245 0.001
+}
+
+# The ref sampled at the middle of every window holds one value.
+case supply_flat {
+    expect_failure {too little for a slope} supply $supply --ref ref --out out --sum sum --supply ref \
+        --start 0.3e-9 --step 0.6e-9 --windows 10
+}
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 

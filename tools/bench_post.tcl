@@ -143,7 +143,12 @@ switch -- $bench {
         print_figures [measure [concat wake [file join $folder wake.txt] \
             {--ref ref --out out --sum sum --at 50e-9 --settled 90e-9 100e-9} $window]]
     }
+    supply {
+        set window [read_window [file join $folder supply.window]]
+        print_figures [measure [concat supply [file join $folder supply.txt] \
+            {--ref ref --out out --sum sum --supply supply} $window]]
+    }
     default {
-        fail "usage: bench_post.tcl sweep|rotate|wake"
+        fail "usage: bench_post.tcl sweep|rotate|wake|supply"
     }
 }

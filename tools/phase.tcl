@@ -32,6 +32,7 @@ proc phase::usage {} {
     return [join {
         "usage: phase.tcl codes FILE --ref COL --out COL \[--sum COL\] --start T0 --step TS --settle TW \[--codes N\]"
         "       phase.tcl wake FILE --ref COL --out COL \[--sum COL\] --release TR --at TA --settled T1 T2 \[--codes N\]"
+        "       phase.tcl supply FILE --ref COL --out COL --sum COL --supply COL --start T0 --step TS --windows N"
     } \n]
 }
 
@@ -564,6 +565,69 @@ proc phase::wake {path options} {
 }
 
 # ----------------------------------------------------------------------------
+# Supply sensitivity
+# ----------------------------------------------------------------------------
+
+# Output delay and summing-node amplitude against the supply along a slow
+# ramp, as least-squares slopes over consecutive windows: picoseconds of
+# delay and percent of the mean amplitude for 10 mV. The supply of a window
+# is its value at the window's middle, so the ramp must be linear there.
+proc phase::supply {path options} {
+    set count [dict get $options windows]
+    set start [dict get $options start]
+    set step  [dict get $options step]
+    if {$step <= 0.0} {
+        usage_error "--step must be positive"
+    }
+    set record [load $path [dict get $options ref] [dict get $options out] [dict get $options sum]]
+    set column [dict get $options supply]
+    set supply [dict get [read_waves $path [list $column]] $column]
+
+    set volts {}
+    set delays {}
+    set amplitudes {}
+    set previous {}
+    for {set k 0} {$k < $count} {incr k} {
+        set low [expr {$start + $k * $step}]
+        set window [measure $record "window $k" $low [expr {$low + $step}] 2]
+        set phase [dict get $window phase]
+        if {$previous ne ""} {
+            set phase [expr {$previous + [wrap [expr {$phase - $previous}]]}]
+        }
+        set previous $phase
+        lappend volts [value_at [dict get $record times] $supply [expr {$low + 0.5 * $step}]]
+        lappend delays [expr {$phase / 360.0 * [dict get $window period]}]
+        lappend amplitudes [dict get $window amplitude]
+    }
+
+    set mean_volts [expr {[tcl::mathop::+ {*}$volts] / $count}]
+    set spread 0.0
+    foreach volt $volts {
+        set spread [expr {$spread + ($volt - $mean_volts) ** 2}]
+    }
+    set range [expr {[tcl::mathfunc::max {*}$volts] - [tcl::mathfunc::min {*}$volts]}]
+    if {$range < 1e-3} {
+        fail [format "the supply moves by only %.3g V across the windows, too little for a slope" $range]
+    }
+    set mean_amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / $count}]
+    if {$mean_amplitude <= 0.0} {
+        fail "sum has no fundamental along the ramp"
+    }
+    set figures {}
+    foreach {name values scale} [list phase_ps_per_10mv $delays 1e12 \
+                                     amplitude_percent_per_10mv $amplitudes [expr {100.0 / $mean_amplitude}]] {
+        set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+        set moment 0.0
+        foreach volt $volts value $values {
+            set moment [expr {$moment + ($volt - $mean_volts) * ($value - $mean)}]
+        }
+        lappend figures $name [expr {0.01 * $scale * $moment / $spread}]
+    }
+    lappend figures supply_low_v [tcl::mathfunc::min {*}$volts] supply_high_v [tcl::mathfunc::max {*}$volts]
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -618,6 +682,12 @@ proc phase::run {arguments} {
             set defaults {ref required out required sum "" codes 32
                           release required at required settled required}
             return [wake $path [parse_options $arguments $table $defaults]]
+        }
+        supply {
+            set table [dict merge $common {supply {1 name} start {1 number} step {1 number} windows {1 count}}]
+            set defaults {ref required out required sum required supply required codes 32
+                          start required step required windows required}
+            return [supply $path [parse_options $arguments $table $defaults]]
         }
         default {
             usage_error "unknown mode '$mode'"

@@ -428,6 +428,33 @@ write_case codes_edges.txt {ref out_falling out_rising out_glitch} $times [list 
     [list glitch_wave 0.0 $ideal_knots $glitch_knots]]
 
 # ----------------------------------------------------------------------------
+# Supply ramp
+# ----------------------------------------------------------------------------
+
+# The supply rises from 1.15 to 1.25 V over 10 ns. Out is delayed by 30 ps
+# plus 2 ps for each 10 mV above 1.2 V, and sum holds 0.2 V less 1.5% for
+# each 10 mV above 1.2 V.
+proc supply_at {time} {
+    return [expr {1.15 + 0.1 * min(max($time - 0.3e-9, 0.0) / 10e-9, 1.0)}]
+}
+
+proc supply_out {time} {
+    global out_shape period
+    set delay [expr {30e-12 + 2e-12 * ([supply_at $time] - 1.2) / 0.01}]
+    return [shape_at $out_shape [expr {($time - $delay) / $period}]]
+}
+
+proc supply_sum {time} {
+    global pi period
+    set amplitude [expr {0.2 * (1.0 - 0.015 * ([supply_at $time] - 1.2) / 0.01)}]
+    return [expr {$amplitude * sin(2.0 * $pi * $time / $period)}]
+}
+
+set times [time_grid {{0.0 10.5e-9 5e-12}} {}]
+write_case supply_known.txt {ref out sum supply} $times [list \
+    [list ref_wave 0.0] supply_out supply_sum supply_at]
+
+# ----------------------------------------------------------------------------
 # Broken files
 # ----------------------------------------------------------------------------
 
