@@ -196,7 +196,7 @@ clean: clean-logic
 # Datasheet
 # ----------------------------------------------------------------------------
 
-.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise
+.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise mismatch64
 
 SIGNOFF_RUN := build/signoff/rotator/spec
 SENSITIVITY := build/sensitivity
@@ -227,6 +227,17 @@ $(PLOT_VENV)/bin/python:
 
 plots: $(PLOT_VENV)/bin/python doc/rotator_array_layout.png tools/plots.py
 	$(PLOT_VENV)/bin/python tools/plots.py $(SIGNOFF_RUN) doc
+
+# Mismatch statistics: the sweep bench in 64 samples at slow, outside CI.
+# A sample that misses a row makes signoff sim exit 1, which passes only
+# with a missed row in the log, and the table then needs every figure.
+MISMATCH := build/mismatch64
+
+mismatch64: all
+	signoff sim $(CONFIG) sweep --corner slow --samples 64 -j 7 --out $(MISMATCH) \
+	    > $(MISMATCH).log 2>&1 || grep -q "^row .*, missed" $(MISMATCH).log
+	$(TCLSH) tools/figure_tables.tcl statistics $(MISMATCH)/spec doc/statistics_table.rst \
+	    "the 64-sample run of make mismatch64 (sweep bench at slow, extracted array between schematic blocks)"
 
 # Input sensitivity: the sweep bench at typ and slow with each clock error
 # alone, two runs at a time. signoff sim exits 1 on a missed row, and the

@@ -77,6 +77,23 @@ case output_table {
     expect_row $table {^slow, samples over 3.6 deg +1 of 2$}
 }
 
+# Three samples: rising DNL worst in sample 2, falling DNL and INL in
+# sample 1, amplitude spread in sample 3.
+case statistics_table {
+    close [file tempfile output .rst]
+    exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/samples $output "a test run"
+    set channel [open $output r]
+    set table [read $channel]
+    close $channel
+    file delete $output
+    expect_row $table {^DNL, rising edges +0.350 LSB +0.0500 LSB +0.400 LSB \(sample 2\) +0.500 LSB$}
+    expect_row $table {^DNL, falling edges +0.390 LSB +0.0300 LSB +0.420 LSB \(sample 1\) +0.480 LSB$}
+    expect_row $table {^INL +0.200 LSB +0.0500 LSB +0.250 LSB \(sample 1\) +0.350 LSB$}
+    expect_row $table {^Amplitude spread +0.700 dB +0.100 dB +0.800 dB \(sample 3\) +1.00 dB$}
+    expect_row $table {^Duty-cycle error +2.00 deg +1.00 deg +3.00 deg \(sample 2\) +5.00 deg$}
+    expect_row $table {^The figures below come from a test run\.$}
+}
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -106,6 +123,24 @@ case output_sample_without_figure {
         exec $tclsh [file join $root tools figure_tables.tcl] output $cases/bad_run /dev/null 2>@1
     } message]
     if {!$status || ![regexp {slow_sample_1/post.log: no figure out_peak_min_v} $message]} {
+        lappend problems "status $status, message '$message'"
+    }
+}
+
+case statistics_without_figure {
+    set status [catch {
+        exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/samples_bad /dev/null 2>@1
+    } message]
+    if {!$status || ![regexp {slow_sample_2/post.log: no figure dnl_falling_lsb} $message]} {
+        lappend problems "status $status, message '$message'"
+    }
+}
+
+case statistics_one_sample {
+    set status [catch {
+        exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/bad_run/sweep/slow_sample_1 /dev/null 2>@1
+    } message]
+    if {!$status || ![regexp {0 samples of the sweep bench, at least 2 needed} $message]} {
         lappend problems "status $status, message '$message'"
     }
 }

@@ -77,11 +77,12 @@ proc tables::power {run output} {
 proc tables::wake {run output} {
     variable corners
     set values [results::read_values [file join $run values.csv]]
-    set rows [list {Corner {Phase error at 50 ns} {Amplitude at 50 ns} {Controls wrong at release}}]
+    set rows [list {Corner {Phase error at 50 ns} {Amplitude at 50 ns} {Output at 90%} {Controls wrong at release}}]
     foreach corner $corners {
         lappend rows [list $corner \
             "[results::figure [value $values wake_phase $corner]] LSB" \
             [format %.4f [value $values wake_amplitude $corner]] \
+            "[results::figure [log_figure [file join $run wake $corner post.log] out_wake_ns]] ns" \
             [format %.0f [log_figure [file join $run wake $corner run.log] controls_wrong]]]
     }
     write $output "$run (wake bench)" $rows
@@ -123,6 +124,45 @@ proc tables::output {run output} {
     write $output "$run (sweep bench)" $rows
 }
 
+# Mean, standard deviation (n - 1), worst and mean + 3 sigma of each
+# mismatch figure over every sample of the sweep bench in a run
+proc tables::statistics {run output {run_name ""}} {
+    set figures {
+        dnl_lsb             "DNL, rising edges"  LSB
+        dnl_falling_lsb     "DNL, falling edges" LSB
+        inl_lsb             "INL"                LSB
+        amplitude_spread_db "Amplitude spread"   dB
+        duty_error_deg      "Duty-cycle error"   deg
+    }
+    set found [samples $run sweep]
+    set count [expr {[llength $found] / 3}]
+    if {$count < 2} {
+        fail "$run: $count samples of the sweep bench, at least 2 needed"
+    }
+    set rows [list [list Figure Mean Sigma Worst {Mean + 3 sigma}]]
+    foreach {name label unit} $figures {
+        set values {}
+        foreach {corner sample folder} $found {
+            lappend values [list [log_figure [file join $folder post.log] $name] $sample]
+        }
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + [lindex $value 0]}]
+        }
+        set mean [expr {$sum / $count}]
+        set squares 0.0
+        foreach value $values {
+            set squares [expr {$squares + ([lindex $value 0] - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($squares / ($count - 1))}]
+        set worst [lindex [lsort -real -index 0 $values] end]
+        lappend rows [list $label "[results::figure $mean] $unit" "[results::figure $sigma] $unit" \
+            "[results::figure [lindex $worst 0]] $unit (sample [lindex $worst 1])" \
+            "[results::figure [expr {$mean + 3.0 * $sigma}]] $unit"]
+    }
+    write $output "$run (sweep bench, $count samples at $corner)" $rows $run_name
+}
+
 proc tables::jitter {run output {run_name ""}} {
     variable corners
     set rows [list {Corner {Noise, code 0} {Slope, code 0} {Jitter, code 0} {Noise, code 23}
@@ -143,10 +183,10 @@ proc tables::jitter {run output {run_name ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake output jitter}
-        || [llength $::argv] == 4 && [lindex $::argv 0] ne "jitter"} {
+    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake output jitter statistics}
+        || [llength $::argv] == 4 && [lindex $::argv 0] ni {jitter statistics}} {
         puts stderr "usage: figure_tables.tcl power|wake|output RUN_FOLDER OUTPUT.rst"
-        puts stderr "       figure_tables.tcl jitter RUN_FOLDER OUTPUT.rst \[RUN_NAME\]"
+        puts stderr "       figure_tables.tcl jitter|statistics RUN_FOLDER OUTPUT.rst \[RUN_NAME\]"
         exit 2
     }
     if {[catch {tables::[lindex $::argv 0] {*}[lrange $::argv 1 end]} message options]} {
