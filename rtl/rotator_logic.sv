@@ -14,9 +14,11 @@ module rotator_logic (
     logic        pd_n;
     logic        clk_gated_n;
     logic        clk;
-    logic [3:0]  release_sync;
+    logic [2:0]  release_sync;
     logic        rst_n;
     logic        ctrl_release;
+    logic [1:0]  half_pd_n;
+    logic [1:0]  half_rst_n;
     logic [4:0]  code_q;
     logic [15:0] ctrl_next;
     logic [15:0] ctrl_q;
@@ -26,7 +28,8 @@ module rotator_logic (
     // ------------------------------------------------------------------------
 
     // The NAND is the first cell on code_clk, so nothing else toggles while
-    // pd is asserted. The inverter after it drives all 25 flip-flops.
+    // pd is asserted. The inverter after it drives all 25 flip-flops. pd_n
+    // reaches only the NAND and the synchronizer.
     sg13g2_inv_1   pd_inverter    (.A(pd),          .Y(pd_n));
     sg13g2_nand2_1 clock_stop     (.A(code_clk),    .B(pd_n), .Y(clk_gated_n));
     sg13g2_inv_4   clock_inverter (.A(clk_gated_n), .Y(clk));
@@ -38,15 +41,36 @@ module rotator_logic (
     // The first clock pulse after pd falls can be a runt. It reaches only
     // these stages and flip-flops that rst_n still holds in reset.
     always_ff @(posedge clk or negedge pd_n)
-        if (!pd_n) release_sync <= 4'b0000;
-        else       release_sync <= {release_sync[2:0], 1'b1};
+        if (!pd_n) release_sync <= 3'b000;
+        else       release_sync <= {release_sync[1:0], 1'b1};
 
     assign rst_n = release_sync[1];
 
     // ctrl_release rises one edge after the control register has loaded the
     // code-0 pattern. The controls that reset to 0 wait for it, because their
-    // flip-flops show 1 on Q_N until that load.
-    assign ctrl_release = release_sync[3];
+    // flip-flops show 1 on Q_N until that load. Its edge turns those controls
+    // on with the next code, so the last stage is a dfrbpq_2 to keep up with
+    // Q_N under its eight loads.
+    sg13g2_dfrbpq_2 release_flop (
+        .CLK     (clk),
+        .D       (release_sync[2]),
+        .RESET_B (pd_n),
+        .Q       (ctrl_release)
+    );
+
+    // ------------------------------------------------------------------------
+    // Power-down gating and control reset, per half
+    // ------------------------------------------------------------------------
+
+    // Each half of the control register (I and Q) takes its own pd inverter
+    // and reset gate, which keeps every net within the fanout limit of 8.
+    // The control register resets only once ctrl_release is low, so a
+    // control that resets to 0 cannot pulse on when pd rises, whatever the
+    // delays of the synchronizer's reset. It leaves reset with rst_n.
+    for (genvar h = 0; h < 2; h++) begin : half
+        sg13g2_inv_1 pd_inverter (.A(pd),    .Y(half_pd_n[h]));
+        sg13g2_or2_1 reset_gate  (.A(rst_n), .B(ctrl_release), .X(half_rst_n[h]));
+    end
 
     // ------------------------------------------------------------------------
     // Code register
@@ -104,16 +128,16 @@ module rotator_logic (
     // Every control leaves through Q_N of a dfrbp_1 and one AND gate, so all
     // 16 bits see the same delay on rise and on fall. The flip-flop stores the
     // inverse, and a control whose reset value is 0 is gated by ctrl_release
-    // instead of pd_n. Both are low in power-down.
+    // instead of pd. Both are low in power-down.
     for (genvar i = 0; i < 16; i++) begin : control
         logic enable;
 
-        assign enable = CTRL_RESET[i] ? pd_n : ctrl_release;
+        assign enable = CTRL_RESET[i] ? half_pd_n[i / 8] : ctrl_release;
 
         sg13g2_dfrbp_1 flop (
             .CLK     (clk),
             .D       (~ctrl_next[i]),
-            .RESET_B (rst_n),
+            .RESET_B (half_rst_n[i / 8]),
             .Q       (),
             .Q_N     (ctrl_q[i])
         );
