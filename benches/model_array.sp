@@ -11,6 +11,7 @@ model_array: array between its buffers through all 32 codes, for the model fit
 .include ../spice/rotator_bias.spice
 .include ../spice/rotator_input_buffer.spice
 .include ../spice/rotator_output_buffer.spice
+.include ../spice/rotator_duty_loop.spice
 .include ../spice/rotator.spice
 .include ../build/logic/rotator_drivers.spice
 .include ../build/bench/sweep_pattern.spice

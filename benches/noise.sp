@@ -11,6 +11,7 @@ noise: summing-node noise and its jitter at the clock crossing
 .include ../spice/rotator_input_buffer.spice
 .include ../spice/rotator_array.spice
 .include ../spice/rotator_output_buffer.spice
+.include ../spice/rotator_duty_loop.spice
 .include ../spice/rotator.spice
 .include ../build/logic/rotator_drivers.spice
 

@@ -11,6 +11,7 @@ rotate: whole macro, power-down release, then a code ramp at 625 MHz
 .include ../spice/rotator_bias.spice
 .include ../spice/rotator_input_buffer.spice
 .include ../spice/rotator_output_buffer.spice
+.include ../spice/rotator_duty_loop.spice
 .include ../spice/rotator.spice
 .include ../spice/rotator_logic_cosim.spice
 .include ../build/logic/rotator_drivers.spice

@@ -13,7 +13,8 @@ xbufi  vdd vss pd clk_i_p clk_i_n ip in nb_in rotator_input_buffer
 xbufq  vdd vss pd clk_q_p clk_q_n qp qn nb_in rotator_input_buffer
 xarray vdd vss ip in qp qn sum_p sum_n
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 nb_arr rotator_array
-xbufo  vdd vss pd sum_p sum_n out_p out_n nb_out rotator_output_buffer
+xbufo  vdd vss pd sum_p sum_n out_p out_n nb_out trim_p trim_n rotator_output_buffer
+xduty  vdd vss pd out_p out_n trim_p trim_n nb_out rotator_duty_loop
 .ends rotator_core
 
 * ----------------------------------------------------------------------------

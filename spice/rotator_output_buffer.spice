@@ -2,7 +2,7 @@
 * rotator_output_buffer.spice  AC-coupled pre-amplifier and limiting CML stage
 * ----------------------------------------------------------------------------
 
-.subckt rotator_output_buffer vdd vss pd inp inn outp outn nb_out
+.subckt rotator_output_buffer vdd vss pd inp inn outp outn nb_out trim_p trim_n
 
 * ----------------------------------------------------------------------------
 * Gate bias replica
@@ -56,8 +56,13 @@ xmpdx  xfoot pdb   vss   vss  sg13_lv_nmos w=12u  l=0.13u ng=2    $ below the ta
 * doublet that is still 10 to 20% of the step 0.8 ns later at 0.25 ns.
 xcop   hp    pap   cap_cmim w=13u l=13u                           $ 255 fF, about six times the output pair input
 xcon   hn    pan   cap_cmim w=13u l=13u                           $ matched to xcop
-xrop   gbias hp    vss  rppd w=0.5u l=0.95u                       $ 0.6 kohm, 0.15 ns with xcop, as xrbp
-xron   gbias hn    vss  rppd w=0.5u l=0.95u                       $ matched to xrop
+xrop   trim_p hp   vss  rppd w=0.5u l=0.95u                       $ 0.6 kohm, 0.15 ns with xcop, as xrbp
+xron   trim_n hn   vss  rppd w=0.5u l=0.95u                       $ matched to xrop
+
+* The output stage's input DC is trimmed by a differential current drawn
+* from trim_p and trim_n, 10 uA a side when balanced.
+xrtp   gbias trim_p vss rppd w=0.5u l=9.2u                        $ 5 kohm, 50 mV at 10 uA
+xrtn   gbias trim_n vss rppd w=0.5u l=9.2u                        $ matched to xrtp
 
 * ----------------------------------------------------------------------------
 * Output stage

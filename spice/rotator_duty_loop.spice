@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* rotator_duty_loop.spice  output duty-cycle correction loop
+* ----------------------------------------------------------------------------
+
+.subckt rotator_duty_loop vdd vss pd out_p out_n trim_p trim_n nb_out
+
+* ----------------------------------------------------------------------------
+* Sense filter
+* ----------------------------------------------------------------------------
+* The pair gates are the filter capacitance, so the pole sits near 60 MHz
+* at typ. Smaller resistors would load the output at 5 GHz.
+xrsp   out_p sp    vss  rppd w=0.5u l=23u                         $ 12 kohm, costs about 4% of the output swing
+xrsn   out_n sn    vss  rppd w=0.5u l=23u                         $ matched to xrsp
+
+* ----------------------------------------------------------------------------
+* Error amplifier
+* ----------------------------------------------------------------------------
+* PMOS sources carry most of the 10 uA a side, so the load resistors set
+* the output common mode with about 2 uA and the gain is near 9 at typ.
+xm1    ap    sp    atail vss  sg13_lv_nmos w=24u  l=2u  ng=4      $ 48 um2, 0.8 mV sigma, weak inversion
+xm2    an    sn    atail vss  sg13_lv_nmos w=24u  l=2u  ng=4      $ matched to xm1
+xmlp   ap    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=4       $ 8 uA, long, under 0.1 mV referred to the input
+xmln   an    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=4       $ matched to xmlp
+xrlp   vdd   ap    vss  rppd w=0.5u l=288u                        $ 150 kohm, 0.3 V at 2 uA keeps the sources saturated
+xrln   vdd   an    vss  rppd w=0.5u l=288u                        $ matched to xrlp
+xmta   atail nb_out afoot vss sg13_lv_nmos w=0.8u l=0.5u          $ a fifth of a tail unit, 20 uA
+xmpda  afoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
+
+* PMOS load bias
+xmpr   pb    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=5       $ 10 uA, five load units
+xmpn   pb    nb_out pfoot vss sg13_lv_nmos w=0.4u l=0.5u          $ a tenth of a tail unit, 10 uA
+xmpdp  pfoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
+
+* dominant pole and zero
+xcc    ap    cz    cap_cmim w=28u l=28u                           $ 1.2 pF
+xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 20 MHz
+
+* ----------------------------------------------------------------------------
+* Trim sink
+* ----------------------------------------------------------------------------
+xm3    trim_n ap   stail vss  sg13_lv_nmos w=8u   l=1u            $ 8 um2, 0.2 mV referred to the input
+xm4    trim_p an   stail vss  sg13_lv_nmos w=8u   l=1u            $ matched to xm3
+xmts   stail nb_out sfoot vss sg13_lv_nmos w=0.8u l=0.5u          $ a fifth of a tail unit, 20 uA
+xmpds  sfoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
+
+* The trim nodes are held at AC ground for code steps by this capacitor.
+* Without it the output stage's coupling returns through 5 kohm and a code
+* step settles in about 1.6 ns in place of 0.15 ns.
+xct    trim_p trim_n cap_cmim w=13u l=13u                         $ 0.25 pF
+
+* ----------------------------------------------------------------------------
+* Power-down inverter
+* ----------------------------------------------------------------------------
+xmpi   pdb   pd    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xmni   pdb   pd    vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+
+.ends rotator_duty_loop
