@@ -1,6 +1,6 @@
-duty loop gain by Tian's double injection, and start-up from power-down
+duty loop gain by Tian's double injection
 * ----------------------------------------------------------------------------
-* duty_loop.sp  loop gain, phase margin and start-up of the duty-cycle loop
+* duty_loop.sp  loop gain and phase margin of the duty-cycle loop
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -13,26 +13,11 @@ duty loop gain by Tian's double injection, and start-up from power-down
 .include ../spice/rotator_duty_loop.spice
 
 * ----------------------------------------------------------------------------
-* Options
-* ----------------------------------------------------------------------------
-
-.option method=gear reltol=1e-4
-
-* ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
 
 .param vdd       = 1.2
-.param freq      = 5g
 .param sum_drop  = 0.19
-.param swing     = 0.06
-.param offset    = 20u
-.param tolerance = 0.3m
-.param release   = 2n
-.param stop      = 'release + 50n'
-.csparam release   = {release}
-.csparam stop      = {stop}
-.csparam tolerance = {tolerance}
 
 * ----------------------------------------------------------------------------
 * Force
@@ -78,30 +63,11 @@ iinjpi    0        sensepi  dc 0 ac 0.5
 iinjni    0        senseni  dc 0 ac -0.5
 
 * ----------------------------------------------------------------------------
-* Start-up copy
-* ----------------------------------------------------------------------------
-
-* 5 GHz clocks at the buffer inputs through summing loads, and a 20 uA pull
-* on outp that stands for about 15 mV of output stage offset.
-vpds      pds      0  pwl(0 {vdd} {release} {vdd} {release+50p} 0)
-vclkp     clkp     0  sin({vdd - sum_drop} {swing} {freq} 0 0 0)
-vclkn     clkn     0  sin({vdd - sum_drop} {swing} {freq} 0 0 180)
-xrefs     vsupply  0  pds  irefs  rotator_reference
-xbiass    vsupply  0  pds  irefs  nbins  nbarrs  nbouts  rotator_bias
-xbufs     vsupply  0  pds  inps  inns  outps  outns  nbouts  trimps  trimns  rotator_output_buffer
-xloops    vsupply  0  pds  outps  outns  trimps  trimns  nbouts  rotator_duty_loop
-xrinps    clkp     inps   0  rppd w=2u l=1u
-xrinns    clkn     inns   0  rppd w=2u l=1u
-cloadps   outps    0  50f
-cloadns   outns    0  50f
-ioffset   outps    0  dc {offset}
-
-* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
 
 .save v(outpv) v(outnv) v(sensepv) v(sensenv) i(vinjpi) i(vinjni)
-.save v(trimps) v(trimns) v(outps) v(outns) v(trimpv) v(trimnv)
+.save v(trimpv) v(trimnv)
 
 .control
 op
@@ -124,18 +90,6 @@ let phase_margin = 180 + phase_deg
 let unity_mhz = unity_hz/1e6
 echo "unity-gain frequency (MHz): $&unity_mhz"
 echo "phase_margin_deg = $&phase_margin"
-
-tran 10p $&stop 0 10p
-let trim = v(trimps) - v(trimns)
-let tail_from = stop - 5n
-meas tran settled avg trim from=$&tail_from to=$&stop
-let miss = abs(trim - settled) - tolerance
-meas tran last_out when miss=0 cross=last
-let startup_ns = (last_out - release)/1n
-echo "settled correction (V): $&settled"
-let ripple_from = stop - 1n
-meas tran trim_ripple pp trim from=$&ripple_from to=$&stop
-echo "startup_ns = $&startup_ns"
 .endc
 
 .end

@@ -15,25 +15,19 @@ xrsn   out_n sn    vss  rppd w=0.5u l=23u                         $ matched to x
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
-* PMOS sources carry most of the 10 uA a side, so the load resistors set
-* the output common mode with about 2 uA and the gain is near 9 at typ.
-xm1    ap    sp    atail vss  sg13_lv_nmos w=24u  l=2u  ng=4      $ 48 um2, 0.8 mV sigma, weak inversion
-xm2    an    sn    atail vss  sg13_lv_nmos w=24u  l=2u  ng=4      $ matched to xm1
-xmlp   ap    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=4       $ 8 uA, long, under 0.1 mV referred to the input
-xmln   an    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=4       $ matched to xmlp
-xrlp   vdd   ap    vss  rppd w=0.5u l=288u                        $ 150 kohm, 0.3 V at 2 uA keeps the sources saturated
-xrln   vdd   an    vss  rppd w=0.5u l=288u                        $ matched to xrlp
+* Plain resistor loads, because a PMOS load line with the gate area that its
+* offset needs takes over 100 ns to come up after power-down.
+xm1    ap    sp    atail vss  sg13_lv_nmos w=32u  l=1.5u ng=4     $ 48 um2, 0.8 mV sigma, near weak inversion
+xm2    an    sn    atail vss  sg13_lv_nmos w=32u  l=1.5u ng=4     $ matched to xm1
+xrlp   vdd   ap    vss  rppd w=1u   l=154u                        $ 40 kohm, 0.4 V at 10 uA
+xrln   vdd   an    vss  rppd w=1u   l=154u                        $ matched to xrlp
 xmta   atail nb_out afoot vss sg13_lv_nmos w=0.8u l=0.5u          $ a fifth of a tail unit, 20 uA
 xmpda  afoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
-
-* PMOS load bias
-xmpr   pb    pb    vdd   vdd  sg13_lv_pmos w=4u   l=8u  m=5       $ 10 uA, five load units
-xmpn   pb    nb_out pfoot vss sg13_lv_nmos w=0.4u l=0.5u          $ a tenth of a tail unit, 10 uA
-xmpdp  pfoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
 * dominant pole and zero
 xcc    ap    cz    cap_cmim w=28u l=28u                           $ 1.2 pF
 xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 20 MHz
+xcf    ap    an    cap_cmim w=13u l=13u                           $ 0.25 pF, pole near 110 MHz against clock ripple
 
 * ----------------------------------------------------------------------------
 * Trim sink
