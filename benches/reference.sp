@@ -119,7 +119,7 @@ xtail56  darray  nb_arr  0  0  sg13_lv_nmos w=4u l=0.5u ng=1
 * buffer tails on their foot switches
 xtailinputi  dinputi  nb_in   finputi  0  sg13_lv_nmos w=4u   l=0.5u  m=14
 xtailinputq  dinputq  nb_in   finputq  0  sg13_lv_nmos w=4u   l=0.5u  m=14
-xtailoutput  doutput  nb_out  foutput  0  sg13_lv_nmos w=4u   l=0.5u  m=28
+xtailoutput  doutput  nb_out  foutput  0  sg13_lv_nmos w=8u   l=0.25u m=28
 xfootinputi  finputi  vbench  0        0  sg13_lv_nmos w=64u  l=0.13u ng=16
 xfootinputq  finputq  vbench  0        0  sg13_lv_nmos w=64u  l=0.13u ng=16
 xfootoutput  foutput  vbench  0        0  sg13_lv_nmos w=112u l=0.13u ng=28

@@ -63,9 +63,11 @@ xdin    nb_in   nb_in   infoot  vss  sg13_lv_nmos w=3.44u l=0.5u  ng=1       $ a
 xdinsw  infoot  pdb     vss     vss  sg13_lv_nmos w=3.9u  l=0.13u ng=1       $ copies the buffers' foot switch, 22 uA/um
 
 * output buffer line
+* The output buffer tails are 8 um by 0.25 um, whose low vdss keeps 100 mV
+* of margin at slow below pairs gated one Vgs under vdd.
 xpout   mout    pgate   vdd     vdd  sg13_lv_pmos w=3u    l=0.15u ng=1 m=7
 xpcout  nb_out  pcasc   mout    vdd  sg13_lv_pmos w=3u    l=0.3u  ng=1 m=7
-xdout   nb_out  nb_out  outfoot vss  sg13_lv_nmos w=3.36u l=0.5u  ng=1       $ a 4u tail above its foot switch then carries 100 uA
+xdout   nb_out  nb_out  outfoot vss  sg13_lv_nmos w=6.9u  l=0.25u ng=1       $ an 8u by 0.25u tail above its foot switch then carries 100 uA
 xdoutsw outfoot pdb     vss     vss  sg13_lv_nmos w=3.4u  l=0.13u ng=1       $ copies the buffer's foot switches, 25 uA/um
 
 * power-down clamps

@@ -11,15 +11,19 @@
 * near 0.4 V at typ and fast. At slow the target lies above vdd, so xmrm runs
 * in triode and gbias stays within about 80 mV of vdd. The long wide PMOS
 * keeps that drop low, because a minimum-length mirror loses half its current
-* to DIBL there.
-xmrt   rtail nb_out vss   vss  sg13_lv_nmos w=2u   l=0.5u  m=1    $ half a tail unit, 50 uA that follows the loads
+* to DIBL there. In power-down gbias is held at vdd with its branch open, so
+* after release it only falls to its level and the couplings start charged.
+xmrt   rtail nb_out vss   vss  sg13_lv_nmos w=4u   l=0.25u m=1    $ half a tail unit, 50 uA that follows the loads
 xmrs   pg    pdb   rtail  vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ opens the replica in power-down
 xmrd   pg    pg    vdd    vdd  sg13_lv_pmos w=48u  l=0.5u  ng=8   $ long for matching, wide for a small drop at slow
 xmrm   gbias pg    vdd    vdd  sg13_lv_pmos w=48u  l=0.5u  ng=8 m=2 $ twice xmrd, halves the triode drop at slow
+xmrc   gbias pg    vdd    vdd  sg13_lv_pmos w=5.2u l=0.5u  ng=1   $ 5 uA, part of what the duty loop's sink draws through gbias
 xmrp   pg    pdb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u        $ turns the mirror off in power-down
 xmrr   gbias gbias rsrc   vss  sg13_lv_nmos w=3.4u l=0.13u ng=1   $ pair current density at 100 uA
-xrr    rsrc  vss   vss    rppd w=0.5u l=8u                        $ 4.4 kohm, source near 0.4 V at typ and fast
-xcg    gbias vss   cap_cmim w=20u l=20u                           $ 0.6 pF, holds gbias against coupled steps
+xrr    rsrc  rfoot vss    rppd w=0.5u l=8u                        $ 4.4 kohm, source near 0.4 V at typ and fast
+xmrf   rfoot pdb   vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ opens the branch while gbias is held at vdd
+xmru   gbias pdb   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u        $ holds gbias at vdd in power-down
+xcg    gbias vss   cap_cmim w=11.5u l=11.5u                       $ 0.2 pF, holds gbias against coupled steps
 
 * ----------------------------------------------------------------------------
 * Input coupling
@@ -38,14 +42,14 @@ xrpp   vdd   pap   vss  rppd w=2u l=4.6u                          $ 630 ohm, the
 xrpn   vdd   pan   vss  rppd w=2u l=4.6u                          $ matched to xrpp
 xm1    pan   gp    psrc  vss  sg13_lv_nmos w=24u  l=0.13u ng=8    $ denser than 36 um, less load on the summing node
 xm2    pap   gn    psrc  vss  sg13_lv_nmos w=24u  l=0.13u ng=8    $ matched to xm1
-xmtp   psrc  nb_out pfoot vss  sg13_lv_nmos w=4u   l=0.5u  m=12    $ 12 tail units, 1.2 mA, as the active current allows
+xmtp   psrc  nb_out pfoot vss  sg13_lv_nmos w=8u   l=0.25u m=12    $ 12 tail units, 1.2 mA, vdss 0.13 V at slow
 xmpdp  pfoot pdb   vss   vss  sg13_lv_nmos w=48u  l=0.13u ng=12   $ below the tail, about 15 mV at 1.2 mA
 
 * Negative resistance across the pre-amplifier loads. The gates take the
 * coupled signal from hp/hn, so the pair sees no DC loop and cannot latch.
 xx1    pap   hn    xsrc  vss  sg13_lv_nmos w=6u   l=0.13u ng=2    $ gm times load below 0.8 at slow
 xx2    pan   hp    xsrc  vss  sg13_lv_nmos w=6u   l=0.13u ng=2    $ matched to xx1
-xmtx   xsrc  nb_out xfoot vss  sg13_lv_nmos w=4u   l=0.5u  m=3     $ 3 tail units, 0.3 mA
+xmtx   xsrc  nb_out xfoot vss  sg13_lv_nmos w=8u   l=0.25u m=3     $ 3 tail units, 0.3 mA
 xmpdx  xfoot pdb   vss   vss  sg13_lv_nmos w=12u  l=0.13u ng=2    $ below the tail, about 15 mV at 0.3 mA
 
 * ----------------------------------------------------------------------------
@@ -60,8 +64,12 @@ xrop   trim_p hp   vss  rppd w=0.5u l=0.95u                       $ 0.6 kohm, 0.
 xron   trim_n hn   vss  rppd w=0.5u l=0.95u                       $ matched to xrop
 
 * The output stage's input DC is trimmed by a differential current drawn
-* from trim_p and trim_n, 10 uA a side when balanced.
-xrtp   gbias trim_p vss rppd w=0.5u l=9.2u                        $ 5 kohm, 50 mV at 10 uA
+* from trim_p and trim_n, about 5 uA a side when balanced. xrcp and xrcn
+* return most of it from vdd, so the trim nodes sit within 5 mV of gbias and
+* the output tail keeps 100 mV at slow.
+xrcp   vdd   trim_p vss rppd w=0.5u l=42u                         $ 22 kohm
+xrcn   vdd   trim_n vss rppd w=0.5u l=42u                         $ matched to xrcp
+xrtp   gbias trim_p vss rppd w=0.5u l=9.2u                        $ 5 kohm, the trim range with the sink's 12 uA
 xrtn   gbias trim_n vss rppd w=0.5u l=9.2u                        $ matched to xrtp
 
 * ----------------------------------------------------------------------------
@@ -71,7 +79,7 @@ xrlp   vdd   outp  vss  rppd w=2u l=5.6u                          $ 760 ohm, pai
 xrln   vdd   outn  vss  rppd w=2u l=5.6u                          $ matched to xrlp
 xm3    outn  hp    osrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=10   $ less input load on the pre-amplifier
 xm4    outp  hn    osrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=10   $ matched to xm3
-xmto   osrc  nb_out ofoot vss  sg13_lv_nmos w=4u   l=0.5u  m=13    $ 13 tail units, 1.3 mA
+xmto   osrc  nb_out ofoot vss  sg13_lv_nmos w=8u   l=0.25u m=13    $ 13 tail units, 1.3 mA
 xmpdo  ofoot pdb   vss   vss  sg13_lv_nmos w=52u  l=0.13u ng=13   $ below the tail, about 15 mV at 1.3 mA
 
 * ----------------------------------------------------------------------------
