@@ -9,16 +9,21 @@ bias loop gain by Tian's double injection
 
 .include ../spice/rotator_reference.spice
 .include ../spice/rotator_bias.spice
+.include ../spice/rotator_input_buffer.spice
+.include ../spice/rotator_array.spice
+.include ../spice/rotator_output_buffer.spice
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 
+* Each copy carries the blocks on its lines, with the array at the code-0
+* controls (16'h770f) and the clock inputs at their common mode.
 vsupply   vsupply  0  {vdd}
 vpd       pd       0  0
-vtarray   tarray   0  0.45
-vtinput   tinput   0  0.32
-vtoutput  toutput  0  0.33
+von       on       0  {vdd}
+voff      off      0  0
+vclkcm    clkcm    0  {vdd - 0.1}
 
 * ----------------------------------------------------------------------------
 * Voltage injection copy
@@ -31,12 +36,23 @@ xampv     vsupply  0  pd  irefv  setv  inv  gatev  rotator_bias_amplifier
 xlinesv   vsupply  0  pd  gatev  repv  setv  nbinv  nbarrv  nboutv  rotator_bias_lines
 vinjv     inv      repv  dc 0 ac 1
 
-xtarrv    tarrv    nbarrv  0  0  sg13_lv_nmos w=4u l=0.5u m=56
-xtinv     tinv     nbinv   0  0  sg13_lv_nmos w=4u l=0.5u m=28
-xtoutv    toutv    nboutv  0  0  sg13_lv_nmos w=4u l=0.5u m=30
-xrarrv    tarray   tarrv   0  rppd w=20u l=1u
-xrinv     tinput   tinv    0  rppd w=20u l=1u
-xroutv    toutput  toutv   0  rppd w=20u l=1u
+xbufiv    vsupply  0  pd  clkipv  clkinv  arripv  arrinv  nbinv  rotator_input_buffer
+xbufqv    vsupply  0  pd  clkqpv  clkqnv  arrqpv  arrqnv  nbinv  rotator_input_buffer
+rclkipv   clkcm    clkipv  50
+rclkinv   clkcm    clkinv  50
+rclkqpv   clkcm    clkqpv  50
+rclkqnv   clkcm    clkqnv  50
+
+xarrayv   vsupply  0  arripv  arrinv  arrqpv  arrqnv  sumpv  sumnv
++         on on on off off off off off on on on off on on on off  nbarrv  rotator_array
+
+xbufov    vsupply  0  pd  sumpv  sumnv  outpv  outnv  nboutv  trimpv  trimnv  rotator_output_buffer
+cloadpv   outpv  0  50f
+cloadnv   outnv  0  50f
+
+* duty-cycle loop
+* rotator_duty_loop hangs a small tail on nboutv. Its instance goes here
+* once its ports are fixed.
 
 * ----------------------------------------------------------------------------
 * Current injection copy
@@ -48,12 +64,23 @@ xlinesi   vsupply  0  pd  gatei  repi  seti  nbini  nbarri  nbouti  rotator_bias
 vinji     ini      repi  dc 0 ac 0
 iinji     0        ini   dc 0 ac 1
 
-xtarri    tarri    nbarri  0  0  sg13_lv_nmos w=4u l=0.5u m=56
-xtini     tini     nbini   0  0  sg13_lv_nmos w=4u l=0.5u m=28
-xtouti    touti    nbouti  0  0  sg13_lv_nmos w=4u l=0.5u m=30
-xrarri    tarray   tarri   0  rppd w=20u l=1u
-xrini     tinput   tini    0  rppd w=20u l=1u
-xrouti    toutput  touti   0  rppd w=20u l=1u
+xbufii    vsupply  0  pd  clkipi  clkini  arripi  arrini  nbini  rotator_input_buffer
+xbufqi    vsupply  0  pd  clkqpi  clkqni  arrqpi  arrqni  nbini  rotator_input_buffer
+rclkipi   clkcm    clkipi  50
+rclkini   clkcm    clkini  50
+rclkqpi   clkcm    clkqpi  50
+rclkqni   clkcm    clkqni  50
+
+xarrayi   vsupply  0  arripi  arrini  arrqpi  arrqni  sumpi  sumni
++         on on on off off off off off on on on off on on on off  nbarri  rotator_array
+
+xbufoi    vsupply  0  pd  sumpi  sumni  outpi  outni  nbouti  trimpi  trimni  rotator_output_buffer
+cloadpi   outpi  0  50f
+cloadni   outni  0  50f
+
+* duty-cycle loop
+* rotator_duty_loop hangs a small tail on nbouti. Its instance goes here
+* once its ports are fixed.
 
 * ----------------------------------------------------------------------------
 * Control
@@ -64,6 +91,13 @@ op
 let replica_v = v(repv)
 let setpoint_v = v(setv)
 echo "operating point (V), setpoint: $&setpoint_v, replica: $&replica_v"
+let array_line = v(nbarrv)
+let input_line = v(nbinv)
+let output_line = v(nboutv)
+let sum_v = v(sumpv)
+let trim_v = v(trimpv)
+echo "lines (V), nb_arr: $&array_line, nb_in: $&input_line, nb_out: $&output_line"
+echo "summing node: $&sum_v V, output trim node: $&trim_v V"
 
 ac dec 20 1 10g
 
