@@ -12,6 +12,7 @@ bias loop gain by Tian's double injection
 .include ../spice/rotator_input_buffer.spice
 .include ../spice/rotator_array.spice
 .include ../spice/rotator_output_buffer.spice
+.include ../spice/rotator_duty_loop.spice
 
 * ----------------------------------------------------------------------------
 * Force
@@ -50,9 +51,7 @@ xbufov    vsupply  0  pd  sumpv  sumnv  outpv  outnv  nboutv  trimpv  trimnv  ro
 cloadpv   outpv  0  50f
 cloadnv   outnv  0  50f
 
-* duty-cycle loop
-* rotator_duty_loop hangs a small tail on nboutv. Its instance goes here
-* once its ports are fixed.
+xdutyv    vsupply  0  pd  outpv  outnv  trimpv  trimnv  nboutv  rotator_duty_loop
 
 * ----------------------------------------------------------------------------
 * Current injection copy
@@ -78,9 +77,7 @@ xbufoi    vsupply  0  pd  sumpi  sumni  outpi  outni  nbouti  trimpi  trimni  ro
 cloadpi   outpi  0  50f
 cloadni   outni  0  50f
 
-* duty-cycle loop
-* rotator_duty_loop hangs a small tail on nbouti. Its instance goes here
-* once its ports are fixed.
+xdutyi    vsupply  0  pd  outpi  outni  trimpi  trimni  nbouti  rotator_duty_loop
 
 * ----------------------------------------------------------------------------
 * Control

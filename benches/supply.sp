@@ -11,6 +11,7 @@ supply: output delay and summing-node amplitude along a slow vdd ramp
 .include ../spice/rotator_input_buffer.spice
 .include ../spice/rotator_array.spice
 .include ../spice/rotator_output_buffer.spice
+.include ../spice/rotator_duty_loop.spice
 .include ../spice/rotator.spice
 .include ../build/logic/rotator_drivers.spice
 .include ../build/bench/sweep_pattern.spice
