@@ -19,12 +19,15 @@ rotate: whole macro, power-down release, then a code ramp at 625 MHz
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* The settle before the ramp runs at reltol 1e-3. The control block
+* tightens it to 1e-4 at the ramp start, ahead of every measured window.
+.option method=gear reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
 .param settle  = 1.0n
+.csparam ramp   = {ramp}
 .csparam first  = {first}
 .csparam step   = {tcode}
 .csparam settle = {settle}
@@ -61,7 +64,16 @@ cloadn out_n  0  50f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* settle, then the ramp at full accuracy
+* ngspice reports the pause at the stop as too many iterations without
+* convergence. The run resumes from there and is not in error.
+stop when time > $&ramp
 run
+option reltol=1e-4
+delete all
+resume
+
 meas tran macro_avg avg i(vdd) from=$&first to=$&stop
 let macro_current_ma = -1000 * macro_avg
 print macro_current_ma
