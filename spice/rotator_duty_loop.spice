@@ -25,8 +25,8 @@ xmta   atail nb_out afoot vss sg13_lv_nmos w=1.6u l=0.25u         $ a fifth of a
 xmpda  afoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
 * dominant pole and zero
-xcc    ap    cz    cap_cmim w=28u l=28u                           $ 1.2 pF
-xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 20 MHz
+xcc    ap    cz    cap_cmim w=16u l=16u                           $ 0.4 pF, unity gain near 25 MHz
+xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 65 MHz
 xcf    ap    an    cap_cmim w=13u l=13u                           $ 0.25 pF, pole near 110 MHz against clock ripple
 
 * ----------------------------------------------------------------------------
