@@ -82,6 +82,8 @@ let trim = v(trim_p) - v(trim_n)
 meas tran trim_settled avg trim from=$&tail_from to=$&stop
 let out = v(outp) - v(outn)
 meas tran out_settled avg out from=$&tail_from to=$&stop
+let residue_mv = 1000*abs(out_settled)
+echo "residue_mv = $&residue_mv"
 
 * The correction cannot settle before the output stage's gate bias does.
 let gbias = v(xbuf.gbias)

@@ -34,7 +34,7 @@ xcf    ap    an    cap_cmim w=13u l=13u                           $ 0.25 pF, pol
 * ----------------------------------------------------------------------------
 xm3    trim_n ap   stail vss  sg13_lv_nmos w=8u   l=1u            $ 8 um2, 0.3 mV referred to the input
 xm4    trim_p an   stail vss  sg13_lv_nmos w=8u   l=1u            $ matched to xm3
-xmts   stail nb_out sfoot vss sg13_lv_nmos w=0.96u l=0.25u        $ 12 uA, a trim range of about 25 mV
+xmts   stail nb_out sfoot vss sg13_lv_nmos w=1.6u l=0.25u         $ a fifth of a tail unit, 20 uA
 xmpds  sfoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
 * The trim nodes are held at AC ground for code steps by this capacitor.

@@ -17,7 +17,7 @@ xmrt   rtail nb_out vss   vss  sg13_lv_nmos w=4u   l=0.25u m=1    $ half a tail 
 xmrs   pg    pdb   rtail  vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ opens the replica in power-down
 xmrd   pg    pg    vdd    vdd  sg13_lv_pmos w=48u  l=0.5u  ng=8   $ long for matching, wide for a small drop at slow
 xmrm   gbias pg    vdd    vdd  sg13_lv_pmos w=48u  l=0.5u  ng=8 m=2 $ twice xmrd, halves the triode drop at slow
-xmrc   gbias pg    vdd    vdd  sg13_lv_pmos w=5.2u l=0.5u  ng=1   $ 5 uA, part of what the duty loop's sink draws through gbias
+xmrc   gbias pg    vdd    vdd  sg13_lv_pmos w=10.4u l=0.5u ng=2   $ 10 uA, half what the duty loop's sink draws through gbias
 xmrp   pg    pdb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u        $ turns the mirror off in power-down
 xmrr   gbias gbias rsrc   vss  sg13_lv_nmos w=3.4u l=0.13u ng=1   $ pair current density at 100 uA
 xrr    rsrc  rfoot vss    rppd w=0.5u l=8u                        $ 4.4 kohm, source near 0.4 V at typ and fast
@@ -64,12 +64,12 @@ xrop   trim_p hp   vss  rppd w=0.5u l=0.95u                       $ 0.6 kohm, 0.
 xron   trim_n hn   vss  rppd w=0.5u l=0.95u                       $ matched to xrop
 
 * The output stage's input DC is trimmed by a differential current drawn
-* from trim_p and trim_n, about 5 uA a side when balanced. xrcp and xrcn
-* return most of it from vdd, so the trim nodes sit within 5 mV of gbias and
-* the output tail keeps 100 mV at slow.
-xrcp   vdd   trim_p vss rppd w=0.5u l=42u                         $ 22 kohm
-xrcn   vdd   trim_n vss rppd w=0.5u l=42u                         $ matched to xrcp
-xrtp   gbias trim_p vss rppd w=0.5u l=9.2u                        $ 5 kohm, the trim range with the sink's 12 uA
+* from trim_p and trim_n, 10 uA a side when balanced. xrcp and xrcn return
+* most of it from vdd, so the trim nodes sit within 10 mV of gbias and the
+* output tail keeps 100 mV at slow.
+xrcp   vdd   trim_p vss rppd w=0.5u l=25u                          $ 13 kohm
+xrcn   vdd   trim_n vss rppd w=0.5u l=25u                          $ matched to xrcp
+xrtp   gbias trim_p vss rppd w=0.5u l=9.2u                        $ 5 kohm, about 35 mV of trim range with xrcp
 xrtn   gbias trim_n vss rppd w=0.5u l=9.2u                        $ matched to xrtp
 
 * ----------------------------------------------------------------------------
