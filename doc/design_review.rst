@@ -397,3 +397,197 @@ its input, with 0.015 LSB of delay change between 0.09 and 0.11 V; the tails
 keep more than 0.1 V above vdss at slow; the output is within 1 LSB of its
 phase 0.85 ns after release and at 90% of its amplitude after 1.4 ns; and the
 coupled gates at vdd cost about 0.5 uA of leakage at fast.
+
+
+5 Review of the landed design
+=============================
+
+The landed design (every row of the specification met, the array drawn) was
+read as netlists and as the waveforms and logs of its CI sign-off run, with
+the extracted array between schematic blocks. Each case below is measured.
+The output chain, the duty-cycle loop and the output's wake in the rows
+named were built for E1 to E4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In the 16 samples at slow the rising-to-falling edge spacing of the
+       output is 2.5 to 25.7 degrees away from 180 (sample 4: 25.7 degrees,
+       14.3 ps), 14 samples over 3.6 degrees. The output stage passes its
+       own offset of about 15 mV linearly (D3).
+     - major
+     - A duty-cycle loop (rotator_duty_loop) senses the average of out_p -
+       out_n through 12 kohm and its pair's gates, amplifies it in a 32 um by
+       1.5 um pair (0.8 mV sigma) and steers a 20 uA sink pair into the two
+       bias returns of the output stage's coupling. The trim nodes are held
+       together by 0.25 pF, so a code step still settles through 0.15 ns.
+     - duty_error at every corner and duty_error_mismatch in the 16 samples
+       at slow, both gating at 3.6 degrees; the planted fault
+       duty_loop_reversed
+   * - E2
+     - out_p - out_n reaches 0.126 / 0.111 / 0.091 V peak at the weakest
+       code at slow / typ / fast, and 0.053 V at ss, 1.08 V, 105 C. The
+       interstage coupling's 0.6 kohm sits across the 0.63 kohm load (D1),
+       the input coupling's 0.35 kohm takes 20% off the summing node (D2),
+       and the drawn array's 88.6 fF on each summing node takes 28%.
+     - major
+     - No design within the 10 mA reached 0.2 V. The gain table at 5 GHz came
+       first (design notes, section 16), then three more attempts: a three-
+       stage chain with long couplings reached 0.200 V at slow but gave 0.71
+       LSB of DNL, a tapered three-stage chain with short couplings gained 1.24
+       times at typ for 0.4 mA more, and coupling and summing-load sweeps
+       gained at most 13%. The rows stay pending with their figures.
+     - output_swing at every corner and output_swing_hot at ss, 1.08 V,
+       105 C; the gain table in the design notes, section 16
+   * - E3
+     - After pd release out_p - out_n reaches 90% of its settled amplitude
+       at 33 / 25 / 18 ns (slow / typ / fast), while the summing node takes
+       7 / 5 / 4 ns. The wake rows pass because amplitude is taken at the
+       summing node. The gate-bias replica (0.6 pF from 50 uA) holds the
+       output back.
+     - major
+     - gbias is held at vdd in power-down with its replica branch open, so
+       after release it only falls to its level and the couplings start
+       charged, and its capacitor is 0.2 pF. The output tails are 8 um by 0.25
+       um units, which keep the nb_out line's gate area.
+     - output_wake at every corner (wake bench, out_wake_ns, at most 20 ns)
+   * - E4
+     - Over the 16 samples at slow, rising-edge DNL has a mean of 0.372 LSB
+       and a standard deviation of 0.037, falling-edge DNL 0.396 and 0.037,
+       so mean + 3 sigma is about 0.48 and 0.51 LSB. The offset term (0.10
+       to 0.15 LSB against 0.08) and the output buffer's nominal share
+       (about 0.07 LSB) are over the DNL budget.
+     - major
+     - The duty-cycle loop's trim capacitor settles the output stage's coupling
+       faster, which lowered the worst DNL of the 16 samples. The 64-sample
+       statistics are in the datasheet. The offset term and the output buffer's
+       nominal share stay over the DNL budget.
+     - dnl_mismatch and dnl_falling_mismatch (16 samples at slow); the
+       64-sample sweep at slow outside CI, in the datasheet
+   * - E5
+     - model_agreement compared phases referred to code 0, so the model's
+       absolute phase, 29.2 degrees (16 ps) ahead of the transistors at
+       typ, was not judged.
+     - major
+     - The weights are fitted to the output's phasor behind the pole's
+       response at the clock frequency, and model and transistor phases are
+       compared each referred to the I input. The model keeps 64 weights and
+       one pole.
+     - model_agreement at typ on absolute phase; tests/test_model.tcl
+       (weights behind a pole, a common offset counted as error)
+   * - E6
+     - pd_n is driven by one inv_1 into 15 pins against the Liberty fanout
+       limit of 8, and the controls that reset to 0 rely on one flip-flop
+       reset delay between two reset paths.
+     - minor
+     - pd_n drives the clock stop and the synchronizer only (5 pins), each half
+       of the control register has its own pd inverter, and the control
+       register resets from the OR of rst_n and ctrl_release, one OR gate a
+       half, so it can only reset after ctrl_release has fallen. The
+       synchronizer's last stage is a dfrbpq_2.
+     - logic_bench, logic_reset, logic_timed_slow and logic_timed_fast, the
+       flow's slack rows; OpenSTA's max-fanout report on the routed netlist,
+       which no longer names pd_n
+   * - E7
+     - The bias loop bench loaded its line copies with 30 output tail units
+       and no foot switches, where the output buffer has 28.5 units on foot
+       switches, so bias_phase_margin was not run with the real loads.
+     - minor
+     - Each copy of the bias loop bench carries the real input buffers, the
+       array at the code-0 pattern, the output buffer and the duty-cycle loop
+       on its lines. The margin moved by less than 0.01 degrees.
+     - bias_phase_margin at every corner
+   * - E8
+     - The rotate bench took about 9.5 min at typ against its 6 min budget,
+       and CI took 24 min 44 s on a clean clone against 30, before the
+       benches of this work were added.
+     - minor
+     - The rotate decks run the power-down release and settling at reltol 1e-3
+       and return to 1e-4 at the ramp, which cut about 15% of the macro deck's
+       time points and moved no figure by more than 0.003 LSB. The bench still
+       misses its 6 minute budget (design notes, section 3).
+     - CPU time of each bench in the design notes, section 3; the CI run
+       time
+
+6 Review of the plan beyond the specification
+=============================================
+
+The plan's section on the output chain, the quadrature generator and the
+drawn core was reviewed before design work from the specification, the plan,
+the landed design and its sign-off waveforms, with short kit runs on the
+output buffer and a model of ideal polyphase filters. Each finding changed
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Coupled straight from the pre-amplifier, whose loads sit 0.36 to
+       0.39 V below vdd, the output stage's source falls to 0.053 / 0.137 /
+       0.262 V (slow / typ / fast; 0.093 V at ss, 1.08 V, 105 C), so its
+       tail is in triode at every corner, the cross-coupled pair loses its
+       DC block and can latch, and a 15 mV code step leaves 33% at the
+       output gates after 0.8 ns instead of 11%.
+     - blocker
+     - The interstage coupling stays at 0.15 ns and the duty-cycle loop trims
+       through its bias returns. The output buffer's tails are 8 um by 0.25 um
+       units, whose vdss of 0.13 V at slow leaves every tail of the output
+       chain 100 mV or more above vdss there. The cross-coupled pair is kept,
+       with its gates on the coupled nodes, so it has no DC loop.
+     - the operating-point table at slow, typ, fast and the crossing in the
+       design notes, section 16; output_wake for the coupling's wake
+   * - F2
+     - 0.2 V needs 1.6 / 1.8 / 2.2 times more gain at slow / typ / fast and
+       3.8 times at ss, 1.08 V, 105 C, while the plan's measures give at
+       most about 2.1 times together.
+     - major
+     - The gain table at 5 GHz per corner and crossing came first (design
+       notes, section 16). A third stage with long couplings gave the gain but
+       broke DNL, and one with short couplings gave 1.24 times for 0.4 mA. The
+       rows stay pending.
+     - output_swing at every corner and output_swing_hot at the crossing
+   * - F3
+     - The duty-cycle error has a part that changes with the code, 1.3
+       degrees at slow and up to 3.6 degrees from a sample's mean, so a
+       static loop with a 4 mV residue leaves 5.0 to 5.9 degrees in the worst
+       samples.
+     - major
+     - The budget is the loop's residue plus the part that changes with the
+       code, each measured in every sample (design notes, section 16). The
+       loop's pair is 48 um2 and the trim nodes are tied by 0.25 pF, so the
+       coupling keeps one dominant 0.15 ns high-pass.
+     - duty_error_mismatch in the 16 samples with every code; the 64-sample
+       statistics in the datasheet
+   * - F4
+     - A passive polyphase filter over omega R C of 0.74 to 1.32 needs three
+       stages for 1 degree, and between the 50 ohm source and the input
+       buffers' gates it passes 0.28 to 0.32 of the source (about 11 dB).
+     - blocker
+     - The quadrature generator is its own block with its own current and
+       gain that restores 300 mV peak-to-peak at the rotator's inputs; the
+       rotator keeps its 10 mA.
+     - not built yet: the generator and its bench come next, and
+       signoff/pending lists them
+   * - F5
+     - The core is not linear in its input amplitude with mismatch: at 0.3
+       of today's gate swing the offset term reaches 0.31 to 0.54 LSB. A
+       sweep at slow with the clocks at 90 mV peak-to-peak gave 0.42 to
+       0.95 LSB of rising-edge DNL in samples 1 to 6.
+     - major
+     - The generator restores the full amplitude at the rotator's inputs,
+       and that amplitude becomes a row.
+     - not built yet: the generator's amplitude row and the sweep at
+       90 mV peak-to-peak come with the generator

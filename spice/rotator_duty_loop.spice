@@ -25,15 +25,15 @@ xmta   atail nb_out afoot vss sg13_lv_nmos w=1.6u l=0.25u         $ a fifth of a
 xmpda  afoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
 * dominant pole and zero
-xcc    ap    cz    cap_cmim w=16u l=16u                           $ 0.4 pF, unity gain near 25 MHz
-xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 65 MHz
+xcc    ap    cz    cap_cmim w=20u l=20u                           $ 0.6 pF, unity gain 23 to 37 MHz
+xrz    cz    an    vss  rppd w=0.5u l=11u                         $ 6 kohm, zero near 45 MHz
 xcf    ap    an    cap_cmim w=13u l=13u                           $ 0.25 pF, pole near 110 MHz against clock ripple
 
 * ----------------------------------------------------------------------------
 * Trim sink
 * ----------------------------------------------------------------------------
-xm3    trim_n ap   stail vss  sg13_lv_nmos w=8u   l=1u            $ 8 um2, 0.3 mV referred to the input
-xm4    trim_p an   stail vss  sg13_lv_nmos w=8u   l=1u            $ matched to xm3
+xm3    trim_n ap   stail vss  sg13_lv_nmos w=32u  l=1u  ng=4     $ wide for gm near weak inversion, 0.15 mV referred to the input
+xm4    trim_p an   stail vss  sg13_lv_nmos w=32u  l=1u  ng=4     $ matched to xm3
 xmts   stail nb_out sfoot vss sg13_lv_nmos w=1.6u l=0.25u         $ a fifth of a tail unit, 20 uA
 xmpds  sfoot pdb   vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
