@@ -509,8 +509,10 @@ figure.
      - attempt 3 with both couplings at 0.15 ns for the mismatch rows
      - 0.126 / 0.111 / 0.091
 
-The gain at 5 GHz is held by each stage's gm against its node capacitance,
-and every coupling costs about 15% of the signal. The drawn array gives
+Three more attempts, a gain table at 5 GHz and the output chain that came
+of them are in section 16. The gain at 5 GHz is held by each stage's gm
+against its node capacitance, and every coupling costs about 15% of the
+signal. The drawn array gives
 28% less amplitude at the summing node than the schematic, so the buffer
 would need a gain of about 3.8 at 5 GHz, where it reaches about 2.1. More
 current is not available: the macro draws 9.61 mA of its 10 mA at typ. A
@@ -825,6 +827,58 @@ Each failure below was met on the way, with its cause and the fix.
 56. At 4 and 4.5 GHz the 0.6 ns window of a 1.4 ns code step holds fewer than
     two whole clock periods, and the phase measurement stops as it must.
     The sensitivity runs step the code every 1.6 ns at those frequencies.
+57. A three-stage output chain with 5 ns couplings between its stages
+    reached 0.200 V at slow, but DNL rose to 0.714 LSB and the duty-cycle
+    error to 9.4 degrees. A slow coupling passes the residue of a code step
+    with the following stages' low-frequency gain, which exceeds their gain
+    at 5 GHz. The couplings stay at 0.15 ns (section 16).
+58. Three inverting stages turned the output over, so code 0 read 274.9
+    degrees at slow. The output stage's drains were exchanged in that trial.
+59. Output tails of 16 um by 0.5 um, for a low vdss, gave the nb_out line
+    four times its gate area, and the output reached 90% of its swing 35 ns
+    after release at slow. Units of 8 um by 0.25 um have the same low vdss
+    and the landed gate area.
+60. A PMOS that held gbias at vdd in power-down left the replica branch
+    drawing 132 uA at fast. The branch now opens with a foot switch under
+    pd (4.39 uA in power-down).
+61. The duty-cycle loop's balanced sink, 10 uA a side through 5 kohm, put
+    the output stage's gates 33 mV under gbias and left its tail 76 mV above
+    vdss at slow. 13 kohm from each trim node to vdd and 10 uA more into
+    gbias return most of it (101 mV).
+62. The first loop returned the output stage's coupling through 5 kohm, so
+    the coupling slowed from 0.15 ns to about 1.6 ns and a code step's
+    residue at 0.8 ns doubled in an RC model. 0.25 pF between the trim
+    nodes holds them together for a code step.
+63. The first error amplifier, a 12 um by 4 um pair at 5 uA a side on
+    30 kohm, gave 12 dB of loop gain. PMOS current-source loads then ran in
+    triode with 0.17 V across them, and with more drop their 4 pF gate line
+    took over 100 ns to start after power-down. The amplifier has a wider
+    pair at 10 uA a side on 40 kohm resistors.
+64. A 13 kohm zero resistor gave 36 to 42 degrees of margin at typ, and a
+    0.2 pF dominant capacitor 44 degrees at slow. The loop has 6 kohm and
+    0.6 pF.
+65. A 12 uA sink, tried to cut the trim's common drop, lowered the loop gain,
+    and three of the 16 samples at slow exceeded 3.6 degrees (worst 5.0).
+    The sink is back at 20 uA with a 32 um pair.
+66. The reversed-loop fault left duty_error met at typ and slow (0.91 and
+    2.01 degrees), because the sweep starts from a balanced operating point
+    where the reversed loop has no offset to amplify. The duty_start bench
+    pulls on outp, and its residue row catches the fault at every corner.
+67. Starting the rotate ramp 16 code periods after release at typ gave
+    0.56% less macro current and 0.589 LSB of INL, because the bias was
+    still settling. The ramp keeps its 45 ns start. Loosening the logic
+    run's reltol inside its window moved logic_current_ma by +3.8% at 1e-3
+    and +0.9% at 3e-4, so the settle and the logic run's lead run at 1e-3
+    and every measured window at 1e-4.
+68. pd_n drove 15 pins against a fanout limit of 8. It now drives the clock
+    stop and the synchronizer, and each half of the control register has its
+    own pd inverter. The control register resets from the OR of rst_n and
+    ctrl_release, so the controls that reset to 0 no longer rely on one
+    flip-flop's reset delay.
+69. The two OR gates slowed ctrl_release and widened the release step at
+    slow from 150 to 180 ps. The synchronizer's last stage is a dfrbpq_2
+    (130 ps). A dfrbp_2, whose Q is slower, gave 32 release failures at
+    slow.
 
 13 Model and tracking loop
 ==========================
@@ -852,7 +906,7 @@ control drivers and code steps (1.4 ns a code, 0.8 ns of settling), and saves
 both inputs, the summing node and the output. The sweep deck itself includes
 the schematic array, so the bench has a copy without it. With S, I and Q the
 fundamentals of the summing node and the two inputs over the whole periods of
-a code's window, the weights of that code are
+a code's window, the summing-node weights of that code are
 
 .. math::
 
@@ -869,9 +923,18 @@ The output lags the summing node by 75 to 95 degrees at code 0, the delay
 of the pre-amplifier and the limiting stage (42 to 53 ps). One pole would
 carry that lag only with a corner of 0.4 to 1.3 GHz, far below the path's
 bandwidth, and not at all at slow (section 12, item 47). The pole therefore
-takes that delay as its time constant, and the model and transistor phases
-are compared with both referred to code 0. The model's code-0 output phase
-sits 23 to 36 degrees ahead of the transistors'.
+takes that delay as its time constant, and the weights are fitted to the
+output's own fundamental O behind the pole's response at the clock
+frequency, so that the model gives the output's phase referred to the I
+input at every code:
+
+.. math::
+
+   w_I - j\,w_Q = \frac{O}{I}\,(1 + j\,\omega\tau)
+
+with Q lagging I by 90 degrees (the fit uses the measured Q over I). The
+model and transistor phases are each compared referred to the I input. The
+summing-node weights are still fitted, for the pole's lag alone.
 
 The table gives the model bench at each corner, from ``signoff sim`` of the
 model bench. Model figures come from the fitted weights and from the model
@@ -1115,15 +1178,18 @@ OpenSTA with the flow's parasitics and one corner's Liberty at a time
      - Slow (1.08 V, 125 C)
      - Fast (1.32 V, -40 C)
    * - setup slack (ns)
-     - 0.096
-     - 0.693
+     - 0.060
+     - 0.697
    * - hold slack (ns)
-     - 0.447
-     - 0.150
+     - 0.453
+     - 0.159
 
 The router left no violation, and the NAND is the only cell on code_clk.
-OpenSTA reports one fanout of 15 against the limit of 8, on pd_n, which the
-flow keeps one net (section 12, item 43). The worst setup path at slow runs from the code register through the
+OpenSTA's report of fanout, slew and capacitance violators on the routed
+netlist is empty at both corners: pd_n drives 5 pins, the two pd nets of the
+control register's halves 4 and 6, and ctrl_release and each half's reset 8
+(section 12, items 68 and 69; ``signoff sim`` of the flow bench). The slacks
+above come from that run. The worst setup path at slow runs from the code register through the
 decoder into the control register. The core holds 3,239 um2 of cells at 38%
 utilization. The timing of the routed netlist is not that of the netlist
 that the analog benches simulate, whose gates and flip-flops the flow is
@@ -1167,11 +1233,17 @@ against 0.441 before, and 0.467 LSB of falling-edge DNL against 0.468.
 
 The items below were found and are left open.
 
-- The output buffer does not limit: 0.09 to 0.13 V at the weakest code
-  against 0.2 V (section 9). A folded array with less summing-node
-  capacitance is the most promising way.
-- The duty-cycle error reaches 25.8 degrees in the worst mismatch sample at
-  slow, from the output stage's own offset (section 6). It has no limit yet.
+- The output buffer does not limit: 0.07 to 0.12 V at the weakest code
+  against 0.2 V, and 0.05 V at ss, 1.08 V, 105 C (sections 9 and 16). A
+  folded array with less summing-node capacitance is the most promising way.
+- The duty-cycle loop holds every corner within 0.7 degrees, but sample 1 of
+  the 16 at slow keeps 4.6 degrees (section 16). More loop gain or a sense
+  amplifier of lower offset is the next step.
+- The duty-cycle loop settles 26 to 37 ns after release, within the
+  specification's 50 ns wake but not within the 20 ns that the plan asked
+  for, because the bias lines take 17 to 25 ns to come within 1%.
+- The output stage's tail keeps 91 mV above vdss at ss, 1.08 V, 105 C
+  (section 16), below the 100 mV held at slow.
 - The array tail runs 39 mV into triode at slow, and the buffer tails keep 31
   to 89 mV against 100 mV there (section 4). A 6 um array switch would cure
   the array tail, at three times the load on the control drivers.
@@ -1179,7 +1251,7 @@ The items below were found and are left open.
   budget of 0.02 LSB, and the offset term takes 0.10 to 0.15 LSB against 0.08
   LSB, so the mismatch rows hold with 0.033 and 0.054 LSB of margin
   (section 8).
-- The rotate bench takes about 9.5 minutes at typ against its budget of 6
+- The rotate bench takes about 8.3 minutes at typ against its budget of 6
   (section 3).
 - The logic draws 0.58 mA at typ while rotating, over the plan's 0.55 mA, and
   its drivers take 3.4 uA of the power-down current at fast (section 5).
@@ -1190,9 +1262,187 @@ The items below were found and are left open.
 - signoff reports every figure of the models configuration as "on the
   schematic", including those of benches that run the extracted array. The
   datasheet's results table decides the source from the decks instead.
-- pd_n drives 15 pins from an inv_1, over the Liberty fanout limit of 8
-  (OpenSTA on the routed netlist at both corners). When pd rises, the
-  controls that reset to 0 stay off only because the synchronizer's last
-  stage resets one flip-flop delay before the control register does
-  (section 14). Resetting the control register from the OR of rst_n and
-  ctrl_release would remove that race without touching the control path.
+
+16 Output chain and duty-cycle loop
+===================================
+
+The output buffer keeps its two AC-coupled stages and gains a duty-cycle
+loop, power-down behaviour that lets the output wake on time, and tails with
+headroom at slow. The table gives the gain at 5 GHz of each part of the
+landed chain, made before any size was chosen, from scratch AC runs of the
+whole core at code 0 (extracted array, real input buffers and bias, 50 fF
+pins, the I clock driven through 50 ohm). Each figure is a ratio of
+differential amplitudes. The last row is the ratio that 0.2 V at the weakest
+code needs, from the sweep's summing-node amplitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - slow
+     - typ
+     - fast
+     - ss, 1.08 V, 105 C
+   * - Summing node, buffer on over buffer off
+     - 0.776
+     - 0.779
+     - 0.784
+     - 0.783
+   * - Input coupling
+     - 0.900
+     - 0.887
+     - 0.872
+     - 0.908
+   * - Pre-amplifier with its cross-coupled pair
+     - 1.736
+     - 1.640
+     - 1.519
+     - 1.333
+   * - Interstage coupling
+     - 0.832
+     - 0.812
+     - 0.790
+     - 0.845
+   * - Output stage into 50 fF
+     - 1.930
+     - 1.871
+     - 1.768
+     - 1.527
+   * - out over sum
+     - 2.51
+     - 2.21
+     - 1.85
+     - 1.56
+   * - out over sum for 0.2 V
+     - about 4.0
+     - about 4.0
+     - about 4.0
+     - about 5.9
+
+At the crossing the summing node itself is 37% lower than at slow before the
+buffer loads it, because the input buffers and the array lose gm hot at low
+supply. Each stage's gain at 5 GHz is its gm against the capacitance of its
+node: a 16 um pair at 0.5 mA with its source at 0.35 V gives 4.4 mS (a
+single-device run at typ), so a stage into a 70 fF node holds a gain of 1.5
+whatever its load resistor. The three attempts below followed the three of
+section 9. None reached 0.2 V, so output_swing and output_swing_hot stay in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Result
+   * - 4
+     - three stages with long couplings: 16 um pre-amplifier at 0.9 mA,
+       390 fF into 12 kohm (5 ns) and a 10 um stage at 0.9 mA, 390 fF into
+       10 kohm and a 12 um output stage at 1.0 mA
+     - out over sum 4.21 / 3.75 / 3.05 / 2.16 (AC); the sweep gave 0.200 V
+       at slow and 0.180 V at typ, but 0.714 LSB of DNL and 9.4 degrees of
+       duty-cycle error at slow, because the slow couplings pass the residue
+       of each code step with the stages' low-frequency gain
+   * - 5
+     - three stages with short couplings: the pre-amplifier, the 0.15 ns
+       coupling into an 8 um stage at 0.7 mA on 0.75 kohm, DC-coupled into a
+       16 um output stage at 1.0 mA
+     - out over sum 2.74 at typ and 2.13 at fast (AC) against 2.21 and 1.85,
+       for 0.4 mA more than the current row leaves
+   * - 6
+     - the two-stage chain with the input coupling at 216 fF and 0.7 kohm,
+       a 16 um pre-amplifier, the interstage coupling at 150 fF and 1 kohm,
+       and summing loads of 200 and 250 ohm (rppd 2.7 and 3.4 um long)
+     - the couplings and the pre-amplifier within 3% of the landed chain;
+       the summing loads 8% and 13% more output at typ, with more offset at
+       the summing node for the same unit mismatch
+
+The output buffer's tails are now units of 8 um by 0.25 um on a line diode
+of 6.9 um by 0.25 um, four times the aspect ratio of the array's units at
+the same gate area, so that the nb_out line's capacitance and wake stay as
+they were. Their vdss is 0.13 V at slow (0.21 V for a 4 um by 0.5 um unit,
+single-device runs at ss and -40 C). The table gives each output-chain
+tail's margin above PSP's vdss at the operating point of the core at code 0,
+with the duty-cycle loop in place (scratch operating points, extracted
+array, no clocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail margin (mV)
+     - slow
+     - typ
+     - fast
+     - ss, 1.08 V, 105 C
+   * - Pre-amplifier
+     - 137
+     - 236
+     - 323
+     - 126
+   * - Cross-coupled pair
+     - 129
+     - 233
+     - 324
+     - 123
+   * - Output stage
+     - 101
+     - 201
+     - 287
+     - 91
+   * - gbias (V)
+     - 1.020
+     - 1.104
+     - 1.189
+     - 0.998
+
+The landed buffer kept 61 / 61 / 31 mV at slow. The margin at the crossing
+is below 100 mV, where the supply is 1.08 V and the pairs' Vgs is that of
+105 C. The cross-coupled pair takes its gates from the coupled nodes hp and
+hn, so it has no DC loop in any sample, and its loop gain stays below 0.27
+at 5 GHz (review case D1's runs).
+
+The duty-cycle loop senses out_p and out_n through 12 kohm into the gates of
+a 32 um by 1.5 um pair (48 um2, 0.8 mV sigma), whose gate capacitance sets
+the sense pole near 66 MHz. The pair runs at 10 uA a side into 40 kohm
+loads, with 0.6 pF and 6 kohm across its outputs for the dominant pole and
+its zero and 0.25 pF against the clock ripple. Its outputs drive a 32 um by
+1 um sink pair on a 20 uA tail, whose drains pull on trim_p and trim_n, the
+bias returns of the output stage's coupling. Each trim node is tied to gbias
+by 5 kohm and to vdd by 13 kohm, which returns most of the sink's 10 uA a
+side, and xmrc adds 10 uA to gbias, so the trim nodes sit within 10 mV of
+gbias and the output tail keeps its 100 mV at slow. A 0.25 pF capacitor
+between the trim nodes keeps the coupling's 0.15 ns for a code step. The
+loop draws about 40 uA and its tails stand on pd foot switches.
+
+The loop's phase margin comes from Tian's double injection at the cut
+between the buffer outputs and the sense resistors (duty_loop bench). At the
+balanced operating point without clocks the trim-to-output gain is 3.18 at
+typ, and a plus and minus 1 uA step of the sink with the clocks running
+gives 3.01, so the AC run overstates the loop gain by about 6% and the
+margin it reads is on the safe side (duty_start deck, typ, measured once
+with the first cut of the loop). Start-up and offset rejection come from
+the duty_start bench: one copy of reference, bias, buffer and loop, 5 GHz
+sines at the buffer inputs through 147 ohm, 20 uA pulled from outp (about
+15 mV of output offset) and pd released at 2 ns. The start-up time ends when
+the sink's gate drive stays within 0.3 mV of its final value, which is about
+0.5 degrees of duty-cycle error. The loop cannot settle before the output
+buffer's bias does, and the lines come within 1% in 17 to 25 ns, so the loop
+settles within the specification's 50 ns wake time, not within the 20 ns
+that the plan asked for.
+
+The duty-cycle budget is the loop's residue plus the part that changes with
+the code. The residue is the mean over the 32 codes of the falling-edge phase
+less the rising-edge phase, and the code-dependent part is the worst code's
+distance from that mean, both from the sweep's waveforms with the project's
+phase measurement.
+
+The planted fault duty_loop_reversed exchanges the sink pair's drains. The
+duty_start bench then leaves hundreds of mV at the output against the 2 mV
+of duty_loop_residue at every corner. The sweep starts from the balanced
+operating point, where the reversed loop has nothing to amplify, so at typ
+and slow the correction drifts off only slowly and duty_error read 0.91 and
+2.01 degrees with the fault; at fast the output stopped crossing zero and
+the row had no figure (scratch runs of a patched copy).
+
+The supply bench (``make supply``) ramps vdd by 100 mV over 100 ns at code 0
+and fits the output delay and the summing-node amplitude against the supply
+over nine 10 ns windows.
