@@ -204,7 +204,8 @@ SENSITIVITY := build/sensitivity
 # Tables from the last sign-off run, which signoff run leaves in
 # build/signoff/rotator. The jitter table comes from that run once it holds
 # the noise bench, and from make noise until then.
-DATASHEET_TABLES := doc/results_table.rst doc/power_table.rst doc/wake_table.rst doc/output_table.rst
+DATASHEET_TABLES := doc/results_table.rst doc/power_table.rst doc/wake_table.rst doc/duty_table.rst \
+                    doc/output_table.rst
 
 datasheet-tables: $(DATASHEET_TABLES) $(if $(wildcard $(SIGNOFF_RUN)/noise),jitter-table-signoff)
 

@@ -195,26 +195,57 @@ sign-off run.
 8 Output and duty-cycle error
 =============================
 
-The output buffer is meant to limit, so that the amplitude variation of
-codes and corners does not reach the samplers. The project's own
-output_swing row asks for at least 0.2 V peak differential between out_p and
-out_n at the weakest code, at every corner. This row is not met at any corner
-and stands in signoff/pending. The buffer reaches a gain of about 2 at 5 GHz,
-where about 3.8 would be needed with the extracted array, and three attempts
-to raise it are recorded in the design notes (section 9). The output
-therefore still carries the amplitude pattern of the codes.
+The output buffer couples the summing node into a pre-amplifier and a second
+coupling into a CML output stage, each coupling with a 0.15 ns high-pass, so
+that the DC that the unit pairs' offsets put on the summing node at each
+code settles within the sweep's 0.8 ns window. Both couplings return to a
+gate bias that sits one replica Vgs above a 0.4 V source, and the buffer's
+tails are units of 8 um by 0.25 um, which keep 100 mV above their vdss at
+slow. In power-down the gate bias is held at vdd, so after release the
+couplings start charged and the output reaches 90% of its swing soon after
+the bias lines settle (section 6).
 
-The receiver samples on both edges, so the falling edges are judged for DNL
-as well, and the duty-cycle error (the worst distance of the rising-to-falling
-edge spacing from 180 degrees over the codes) is printed by two stretch rows
-of 3.6 degrees that gate nothing. Nominally it stays small. In the mismatch
-samples the output stage's own offset passes through it linearly, because
-the stage does not limit, and the error grows by an order of magnitude. It is
-the same at every code, so it does not move DNL. The table gives the output
-swing and the duty-cycle error of the sweep bench at each corner and over the
-mismatch samples, from the CI sign-off run with the extracted array.
+A duty-cycle loop holds the rising-to-falling edge spacing of out_p - out_n
+at 180 degrees. It senses the average of out_p - out_n through 12 kohm into
+a 48 um2 pair, amplifies it with its dominant pole near 30 MHz and steers a
+20 uA sink pair into the two bias returns of the output stage's coupling,
+which moves the output stage's input DC by up to about 35 mV. The receiver
+samples on both edges, so the rows duty_error and duty_error_mismatch hold
+the spacing within 3.6 degrees (2 ps) at every code, corner and sample.
+The loop's own rows come from two benches: duty_loop measures its phase
+margin by Tian's double injection at the balanced operating point, and
+duty_start releases pd with 5 GHz clocks at the buffer and 20 uA pulled from
+out_p (about 15 mV of output offset), and measures the time until the
+correction stays within 0.3 mV of its final value (about 0.5 degrees of
+duty-cycle error) and the output offset left. The table gives them at each
+corner (CI sign-off run, schematic blocks).
+
+.. include:: duty_table.rst
+
+The output does not reach the 0.2 V peak differential of the output_swing
+rows at any corner: the chain's gain at 5 GHz is held by each stage's gm
+against its node capacitance, and six attempts within the 10 mA of the
+macro are recorded in the design notes (sections 9 and 16). The output
+therefore does not limit and carries the summing node's amplitude pattern.
+The table gives the output swing and the duty-cycle error of the sweep bench
+at each corner and over the mismatch samples, from the CI sign-off run with
+the extracted array. One of the 16 samples keeps 4.6 degrees of duty-cycle
+error, and that row stands in signoff/pending.
 
 .. include:: output_table.rst
+
+The sweep bench was run once outside CI with 64 fixed-seed samples at slow
+(``make mismatch64``). The table gives the mean, standard deviation, worst
+sample and mean plus three standard deviations of each figure over the 64
+samples.
+
+.. include:: statistics_table.rst
+
+The supply bench ramps vdd by 100 mV over 100 ns at code 0, at typ, and fits
+the output delay and the summing-node amplitude against the supply over nine
+windows of 10 ns (``make supply``, extracted array between schematic
+blocks). For 10 mV of vdd the output moves by {SUPPLY_PS} ps and the
+summing-node amplitude by {SUPPLY_PCT}%.
 
 9 Input sensitivity
 ===================
@@ -300,13 +331,13 @@ pair of weights for each code and one pole, without events:
 
 The code enters as five voltages, which become smooth bits around half the
 code supply, and the weights are blended over the 32 table entries, so a
-code step is continuous. The model bench fits the weights of every code from
-the summing node of the extracted array between its schematic buffers, at
+code step is continuous. The model bench runs the extracted array between its schematic buffers, at
 the same corner and through the same code steps as the sweep bench. The
 output lags the summing node by 75 to 95 degrees, mostly the delay of the
-limiting output buffer, which one pole cannot carry, so the pole takes that
-delay as its time constant and model and transistor phases are compared
-referred to code 0. The rows model_agreement (worst phase error over the 32
+output buffer, which one pole cannot carry, so the pole takes that delay as
+its time constant and the weights of every code are fitted to the output's
+fundamental behind the pole's response at 5 GHz. Model and transistor
+phases are both referred to the I input. The rows model_agreement (worst phase error over the 32
 codes at typ), model_dnl and model_inl are in the results table of section 5.
 
 The table gives the fitted pole and the model's amplitude spread at each

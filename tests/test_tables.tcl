@@ -94,6 +94,30 @@ case statistics_table {
     expect_row $table {^The figures below come from a test run\.$}
 }
 
+# Phase margin is least at slow, start-up longest at slow, residue largest
+# at fast.
+case duty_table {
+    close [file tempfile output .rst]
+    exec $tclsh [file join $root tools figure_tables.tcl] duty $cases/duty_run $output
+    set channel [open $output r]
+    set table [read $channel]
+    close $channel
+    file delete $output
+    expect_row $table {^typ +60.4 deg +30.2 ns +1.13 mV$}
+    expect_row $table {^slow +52.4 deg +36.9 ns +0.891 mV$}
+    expect_row $table {^fast +73.7 deg +26 ns +1.32 mV$}
+}
+
+# The residue at fast is missing from the values, so the table must fail.
+case duty_table_missing {
+    set status [catch {
+        exec $tclsh [file join $root tools figure_tables.tcl] duty $cases/duty_missing /dev/null 2>@1
+    } message]
+    if {!$status || ![regexp {no value of row duty_loop_residue at fast} $message]} {
+        lappend problems "status $status, message '$message'"
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------

@@ -88,6 +88,19 @@ proc tables::wake {run output} {
     write $output "$run (wake bench)" $rows
 }
 
+proc tables::duty {run output} {
+    variable corners
+    set values [results::read_values [file join $run values.csv]]
+    set rows [list {Corner {Phase margin} {Start-up after release} {Output offset left}}]
+    foreach corner $corners {
+        lappend rows [list $corner \
+            "[results::figure [value $values duty_loop_phase_margin $corner]] deg" \
+            "[results::figure [value $values duty_loop_startup $corner]] ns" \
+            "[results::figure [value $values duty_loop_residue $corner]] mV"]
+    }
+    write $output "$run (duty_loop and duty_start benches)" $rows
+}
+
 proc tables::output {run output} {
     variable corners
     set rows [list {Run {Weakest out_p - out_n} {Weakest code} {Duty-cycle error} {Its code}}]
@@ -183,9 +196,9 @@ proc tables::jitter {run output {run_name ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake output jitter statistics}
+    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake duty output jitter statistics}
         || [llength $::argv] == 4 && [lindex $::argv 0] ni {jitter statistics}} {
-        puts stderr "usage: figure_tables.tcl power|wake|output RUN_FOLDER OUTPUT.rst"
+        puts stderr "usage: figure_tables.tcl power|wake|duty|output RUN_FOLDER OUTPUT.rst"
         puts stderr "       figure_tables.tcl jitter|statistics RUN_FOLDER OUTPUT.rst \[RUN_NAME\]"
         exit 2
     }
