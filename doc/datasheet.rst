@@ -35,7 +35,9 @@ buffers, which drive the +I and -I groups and the +Q and -Q groups of the
 array. The drains of every unit meet at the summing node (sum_p, sum_n),
 loaded by one rppd resistor a side. The output buffer couples the summing node
 through a MIM capacitor into a pre-amplifier, and a second coupling drives a
-resistively loaded CML output stage into the out_p and out_n pins.
+resistively loaded CML output stage into the out_p and out_n pins. A
+duty-cycle loop senses the average of out_p - out_n and trims the output
+stage's input DC through the bias returns of that second coupling.
 
 A self-biased beta-multiplier reference with a start-up circuit feeds a bias
 block, in which an amplifier forces the voltage across a replica rppd load and
@@ -93,7 +95,8 @@ Output load                 50 fF per side
 ==========================  ==================================================
 
 Sign-off runs every bench at three corners, given in the next table. Mismatch
-is run with 16 fixed-seed samples at the slow corner.
+is run with 16 fixed-seed samples at the slow corner, and the output swing is
+also judged at the slow corner's process, supply and passives at 105 C.
 
 ======  =======  ======  ===========  ==================================
 Corner  Process  vdd     Temperature  Resistors, capacitors, bipolars
@@ -165,7 +168,11 @@ transistor-level control drivers) and releases pd with the code held at 0.
 It measures the output phase and the summing-node amplitude over one clock
 period ending 50 ns after the release, against the mean of 90 to 100 ns, and
 counts the controls that differ from the code-0 pattern 1 ns after the
-release. The table gives the figures of the CI sign-off run, extracted array.
+release. The specification takes amplitude at the summing node, so the bench
+also gives the time from the release until out_p - out_n holds 90% of its
+settled swing (half its peak-to-peak value over 90 to 100 ns) in every later
+clock period, which the own row output_wake holds to 20 ns. The table gives
+the figures of the CI sign-off run, extracted array.
 
 .. include:: wake_table.rst
 

@@ -11,8 +11,10 @@ Two resistively loaded CML buffers drive a weighting array of 56 source-coupled 
 polarity groups (+I, -I, +Q, -Q) of 14 units and into switch groups of 1, 2, 3 and 8 units. Every code turns on
 exactly 26 units, taking current from the opposite-phase group instead of dummy switches, so the summing node carries
 the same current at every code (the N1 + N2 + 2N3 mapping of the reference method). The summing node is AC-coupled
-into the output buffer, a pre-amplifier and a limiting CML stage, so that the DC that the unit pairs' offsets put on
-the summing node does not move the output crossings. A beta-multiplier reference biases an amplifier that forces the
+into the output buffer, a pre-amplifier and a CML output stage, so that the DC that the unit pairs' offsets put on
+the summing node does not move the output crossings. A duty-cycle loop senses the average of out_p - out_n and trims
+the output stage's input DC through the bias returns of its coupling, so that both output edges stay 180 degrees
+apart. A beta-multiplier reference biases an amplifier that forces the
 voltage across a replica rppd load, and cascoded mirrors copy its current to every tail, so the tail currents follow
 the load resistors. The code logic on sg13g2_stdcell registers the code at 625 MHz, decodes it and registers the 16
 controls again, so every control changes on one edge. The array is drawn (layout/rotator_array.tcl, Magic), and every
@@ -21,7 +23,8 @@ other block is a schematic.
 ```
  clk_i_p/n --> [input buffer I] --+--> +I, -I groups --+
                                   |                    +--> summing node =||=> [pre-amplifier] =||=> [output stage] --> out_p/n
- clk_q_p/n --> [input buffer Q] --+--> +Q, -Q groups --+      (rppd loads)                                 50 fF per side
+ clk_q_p/n --> [input buffer Q] --+--> +Q, -Q groups --+      (rppd loads)                   trim ^            |    50 fF per side
+                                                                               [duty-cycle loop] <-------------+
                                          ^ 16 tail-switch controls
  code[4:0] --> [code register] --> [decoder] --> [control register] --> [pd gating] --> [drivers]
  code_clk --> [NAND2 clock stop] --> every flip-flop          pd --> reset, reference off, tails off
@@ -127,6 +130,8 @@ datasheet.
 | Target | What it does |
 |---|---|
 | `make tracking` | fits the model at typ and runs it in a bang-bang loop, 100 ppm offset and fixed phase |
+| `make mismatch64` | sweep bench in 64 fixed-seed samples at slow, and the datasheet's statistics table |
+| `make supply` | output delay and summing-node amplitude along a slow vdd ramp at typ |
 | `make sensitivity` | sweep bench with quadrature error, Q amplitude imbalance and clock frequency moved |
 | `make noise` | the noise bench at each corner, for the jitter estimate |
 | `make datasheet-tables plots` | datasheet tables and plots from the last `signoff run` (installs matplotlib in a venv under build/) |
