@@ -347,18 +347,22 @@ fundamental behind the pole's response at 5 GHz. Model and transistor
 phases are both referred to the I input. The rows model_agreement (worst phase error over the 32
 codes at typ), model_dnl and model_inl are in the results table of section 5.
 
-The table gives the fitted pole and the model's amplitude spread at each
-corner (model bench, ``signoff sim``, model fitted to the extracted array).
+The table gives the fitted pole, the amplitude spread of the model's weights
+and its worst phase error against the transistors, both referred to the I
+input, at each corner (model bench of the CI sign-off run, model fitted to
+the extracted array).
 
 ======  ==========  ====================  ========================
 Corner  Pole (GHz)  Weight spread (dB)    Worst phase error (deg)
 ======  ==========  ====================  ========================
-typ     3.36        0.696                 0.47 (code 25)
-slow    3.00        0.702                 0.60 (code 9)
-fast    3.80        0.692                 0.42 (code 17)
+typ     3.37        0.677                 0.38 (code 14)
+slow    2.97        0.688                 0.39 (code 9)
+fast    4.16        0.671                 0.30 (code 16)
 ======  ==========  ====================  ========================
 
-``make tracking`` runs the model fitted at typ in a bang-bang loop. The loop
+``make tracking`` runs the model fitted at typ in a bang-bang loop. The runs
+below were made with the model fitted to the summing node, before the
+weights were fitted to the output, and were not run again. The loop
 samples a reference sine on every rising output edge, brings the early or
 late bit into the 625 MHz domain and moves the code by one when an up/down
 count reaches 4 or -4. The next table gives the runs of the model, not the

@@ -936,11 +936,10 @@ with Q lagging I by 90 degrees (the fit uses the measured Q over I). The
 model and transistor phases are each compared referred to the I input. The
 summing-node weights are still fitted, for the pole's lag alone.
 
-The table gives the model bench at each corner, from ``signoff sim`` of the
-model bench. Model figures come from the fitted weights and from the model
-run, array figures from the transistor run of the same bench (extracted array
-between schematic buffers, nominal devices). CPU time is the wall time of the
-single-thread run.
+The table gives the model bench at each corner, from the CI sign-off run
+of the model bench. Model figures come from the fitted weights and from the
+model run, array figures from the transistor run of the same bench (extracted
+array between schematic buffers, nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -950,51 +949,55 @@ single-thread run.
      - typ
      - fast
    * - Model DNL from the weights (LSB)
-     - 0.302
-     - 0.302
-     - 0.299
+     - 0.316
+     - 0.307
+     - 0.303
    * - Model INL from the weights (LSB)
-     - 0.167
-     - 0.168
      - 0.170
+     - 0.171
+     - 0.168
    * - Model weight amplitude spread (dB)
-     - 0.702
-     - 0.696
-     - 0.692
-   * - Worst model phase error against the array, referred to code 0 (deg)
-     - 0.60 (code 9)
-     - 0.47 (code 25)
-     - 0.42 (code 17)
+     - 0.688
+     - 0.677
+     - 0.671
+   * - Worst model phase error against the array, referred to the I input (deg)
+     - 0.39 (code 9)
+     - 0.38 (code 14)
+     - 0.30 (code 16)
+   * - Model phase less array phase at code 0 (deg)
+     - 0.10
+     - 0.11
+     - 0.06
    * - Output lag behind the summing node at code 0 (deg)
-     - 95.4
-     - 85.4
-     - 75.4
+     - 96.4
+     - 85.1
+     - 68.8
    * - Model pole (GHz)
-     - 3.00
-     - 3.36
-     - 3.80
+     - 2.97
+     - 3.37
+     - 4.16
    * - Array output DNL, rising edges (LSB)
-     - 0.353
-     - 0.358
-     - 0.318
+     - 0.345
+     - 0.307
+     - 0.304
    * - Array output INL (LSB)
-     - 0.204
-     - 0.204
-     - 0.187
+     - 0.196
+     - 0.167
+     - 0.172
    * - Array summing-node amplitude spread (dB)
-     - 0.701
-     - 0.696
-     - 0.692
-   * - CPU time of the bench (min)
-     - 1.5 to 1.9
-     - 1.6 to 2.0
-     - 1.2 to 1.3
+     - 0.700
+     - 0.695
+     - 0.691
 
-The model's DNL sits 0.02 to 0.06 LSB below that of the array output,
-because the output buffer adds a small code-dependent phase that the weights
-at the summing node do not hold. The worst phase error stays within 0.60
-degrees against the 2 degrees of the specification. The rows model_dnl and
-model_inl hold the model's figures at every corner.
+Fitted to the output, the weights carry the output buffer's small
+code-dependent phase, so the model's DNL follows the array output's within
+0.03 LSB. It reads the fundamental, the mean of the two edges, while the
+array figure is the rising edge's. With the summing-node weights the model's
+code-0 phase sat 23 to 36 degrees ahead of the transistors'. The worst phase
+error is 0.39 degrees against the 2 degrees of the specification, on
+absolute phase. The rows model_dnl and model_inl hold the model's figures at
+every corner. The tracking runs below were made with the model fitted to the
+summing node before this change, and were not run again.
 
 The planted fault array_group_on_wrong_control exchanges en0 and en1 at the
 array instance of rotator_core. ``signoff sim`` of the model bench at typ on

@@ -43,12 +43,23 @@ proc results::read_text {path} {
 # ----------------------------------------------------------------------------
 
 # One TOML value of the forms the configurations use: a string, a number,
-# a boolean or a one-line list of strings.
+# a boolean, a one-line list of strings or a one-line inline table of such
+# values, which comes back as a dict.
 proc results::toml_value {text where} {
     variable number_pattern
     set text [string trim $text]
     if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> string]} {
         return $string
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set table {}
+        foreach item [split $inner ,] {
+            if {![regexp {^\s*(\w+)\s*=\s*(.+)$} $item -> key value]} {
+                fail "$where: cannot read the inline table entry '[string trim $item]'"
+            }
+            dict set table $key [toml_value $value $where]
+        }
+        return $table
     }
     if {[regexp $number_pattern $text] || $text in {true false}} {
         return $text
@@ -355,6 +366,9 @@ proc results::table {config_path values_path output} {
                     }
                 } elseif {[dict exists $cells $where]} {
                     dict set cells $where [figure $value]
+                } elseif {[regexp {^(\w+) (\w+=\S+(?: \w+=\S+)*)$} $where -> corner conditions]
+                          && [dict exists $cells $corner]} {
+                    dict set cells $corner "[figure $value] ($conditions)"
                 } else {
                     fail "$values_path: row $name at unknown corner '$where'"
                 }

@@ -45,3 +45,12 @@ figure  = "ref.loads"
 min     = 1
 max     = 1
 corners = ["typ"]
+
+# judged at slow with its temperature moved
+[[spec]]
+name    = "swing_hot"
+figure  = "sweep.peak"
+min     = 0.2
+unit    = "V"
+corners = ["slow"]
+at      = {temp = 105}
