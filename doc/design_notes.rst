@@ -164,10 +164,14 @@ every 1.4 ns, and rotate starts its ramp 45 ns after release (section 11).
      - 1.8 min
    * - rotate, macro deck
      - 6 min (whole bench)
-     - 4.8 min
+     - 4.8 min before the settle ran at reltol 1e-3 (15% fewer time points
+       after)
    * - rotate, logic as transistors (typ only)
      - (within rotate)
      - 4.4 to 5.5 min
+   * - duty_loop and duty_start
+     - 1 min
+     - 4 s and about 30 s
    * - wake
      - 5 min
      - 3.9 to 4.5 min
@@ -190,7 +194,9 @@ every 1.4 ns, and rotate starts its ramp 45 ns after release (section 11).
      - 10 min
      - about 2.5 min (flow 2.3 min on 2 threads)
 
-The rotate bench misses its 6 minute budget. Its logic run holds the gate
+The rotate bench misses its 6 minute budget, at about 8.3 minutes on an idle
+machine (estimated from the time points saved, since the runs that measured
+it shared the machine). Its logic run holds the gate
 netlist as 1,100 kit transistors through the whole 32-code ramp, at a largest
 step of 100 ps (10 ps gave the same current within 0.1% at 1.3 times the
 time), and the macro deck runs 98 ns of the whole circuit at 10 ps. The
@@ -1435,8 +1441,84 @@ that the plan asked for.
 The duty-cycle budget is the loop's residue plus the part that changes with
 the code. The residue is the mean over the 32 codes of the falling-edge phase
 less the rising-edge phase, and the code-dependent part is the worst code's
-distance from that mean, both from the sweep's waveforms with the project's
-phase measurement.
+distance from that mean, both from the sweep's waveforms of the CI sign-off
+run with the project's phase measurement (scratch script). The table gives
+them for the 16 samples at slow, in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Residue
+     - -2.62
+     - -0.56
+     - -0.58
+     - -1.36
+     - -0.51
+     - 0.44
+     - -1.41
+     - -0.37
+   * - Code-dependent part
+     - 1.99
+     - 1.57
+     - 1.12
+     - 1.14
+     - 1.37
+     - 2.51
+     - 1.60
+     - 1.47
+   * - Sample
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - Residue
+     - -1.56
+     - -0.77
+     - -0.83
+     - 1.93
+     - 0.68
+     - -0.43
+     - -0.28
+     - -0.45
+   * - Code-dependent part
+     - 1.07
+     - 2.00
+     - 1.25
+     - 0.98
+     - 1.34
+     - 1.61
+     - 1.66
+     - 1.82
+
+Sample 1 keeps 4.61 degrees against the 3.6 of duty_error_mismatch, the one
+sample of 64 over it in ``make mismatch64``. Its loop leaves 2.6 mV of output
+average with the sink's drive at 9.1 mV and the trim at 6.4 mV, far inside
+its range (a scratch run of sample 1 that saved the loop's nodes). With an
+amplifier gain of about 6.3 that points to about 1.1 mV of the amplifier's
+own offset and about 1.5 mV left by the finite loop gain from some 28 mV of
+output offset. Three configurations of the loop were run in the 16 samples:
+a 12 uA sink with 22 kohm returns gave three samples over (worst 5.0
+degrees), a 20 uA sink with 13 kohm returns one (4.76), and the 32 um sink
+pair with 0.6 pF one (4.61). The first cut of the loop, a 20 uA sink on
+5 kohm returns alone with 1.2 pF, gave a worst of 3.00 degrees, but it left
+the output tail 76 mV above vdss at slow, and its 16 samples drew other
+offsets, because the buffer has since gained devices. The row stays in
+signoff/pending. More loop gain with a sense pair of four times the area,
+whose gate capacitance then needs the sense pole recentred, is the next
+step.
 
 The planted fault duty_loop_reversed exchanges the sink pair's drains. The
 duty_start bench then leaves hundreds of mV at the output against the 2 mV

@@ -35,57 +35,65 @@ other block is a schematic.
 
 The table gives every row of the specification and the project's own rows, with the worst figure over the corners
 that each row names. The figures come from one sign-off run of CI (`.ci/run` on a clean clone, whose `signoff run`
-ended SIGNOFF OPEN for signoff/rotator.toml, with output_swing the one open row, and SIGNOFF PASS for
-signoff/rotator_array.toml). Every bench that holds the array (sweep, rotate, wake, powerdown, model) runs its
-extracted netlist (capacitance only) between schematic blocks, which signoff reports as "on the schematic". The
-clocks are 5 GHz sines of 300 mV peak-to-peak differential from 50 ohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives every figure at each corner and in the mismatch run, with the wake, power, output, input sensitivity and
-jitter estimate, and doc/design_notes.rst records how they were reached.
+ended SIGNOFF OPEN for signoff/rotator.toml, every open item on the pending list, and SIGNOFF PASS for
+signoff/rotator_array.toml). Every bench that
+holds the array (sweep, rotate, wake, powerdown, model, bias_loop) runs its extracted netlist (capacitance only)
+between schematic blocks, which signoff reports as "on the schematic". The clocks are 5 GHz sines of 300 mV
+peak-to-peak differential from 50 ohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at
+each corner and in the mismatch run, with the wake, power, output, duty-cycle loop, 64-sample statistics, input and
+supply sensitivity and jitter estimate, and doc/design_notes.rst records how they were reached.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB, every corner, extracted array | 0.358 LSB | typ (slow 0.353, fast 0.318) | extracted array | met, 0.142 LSB margin |
-| inl | at most 1 LSB, every corner | 0.204 LSB | slow and typ | extracted array | met, 0.796 LSB margin |
-| amplitude_spread | at most 1 dB, every corner | 0.701 dB | slow (typ 0.699, fast 0.692) | extracted array | met, 0.299 dB margin |
-| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.446 LSB | slow, sample 1 | extracted array | met, 0.054 LSB margin |
-| dnl_stretch | at most 0.25 LSB, typ (stretch) | 0.358 LSB | typ | extracted array | missed (stretch, gates nothing) |
+| dnl | at most 0.5 LSB, every corner, extracted array | 0.345 LSB | slow (typ 0.307, fast 0.304) | extracted array | met, 0.155 LSB margin |
+| inl | at most 1 LSB, every corner | 0.196 LSB | slow | extracted array | met, 0.804 LSB margin |
+| amplitude_spread | at most 1 dB, every corner | 0.700 dB | slow (typ 0.695, fast 0.691) | extracted array | met, 0.300 dB margin |
+| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.382 LSB | slow, sample 9 | extracted array | met, 0.118 LSB margin |
+| dnl_stretch | at most 0.25 LSB, typ (stretch) | 0.307 LSB | typ | extracted array | missed (stretch, gates nothing) |
 | rotation_typical | 32 codes within 1 LSB, typ | 32 | typ | extracted array | met |
 | rotation | 32 codes within 1 LSB, every corner | 32 | every corner | extracted array | met |
-| active_current | at most 10 mA, typ | 9.61 mA | typ | extracted array, logic as transistors | met, 0.39 mA margin |
-| wake_phase | at most 1 LSB 50 ns after release | 0.075 LSB | typ (slow 0.047, fast 0.072) | extracted array | met, 0.925 LSB margin |
-| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9988 | typ | extracted array | met, 0.099 margin |
-| powerdown_current | at most 5 uA, fast | 4.39 uA | fast | extracted array | met, 0.61 uA margin |
+| active_current | at most 10 mA, typ | 9.71 mA | typ | extracted array, logic as transistors | met, 0.29 mA margin |
+| wake_phase | at most 1 LSB 50 ns after release | 0.042 LSB | fast (typ 0.034, slow 0.020) | extracted array | met, 0.958 LSB margin |
+| wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9988 | every corner | extracted array | met, 0.099 margin |
+| powerdown_current | at most 5 uA, fast | 4.44 uA | fast | extracted array | met, 0.56 uA margin |
 | reference_startup | at most 20 ns | 5.15 ns | slow (typ 3.71, fast 2.07) | schematic | met, 14.85 ns margin |
-| model_agreement | at most 2 degrees, typ | 0.47 deg | typ (code 25) | model against extracted array | met, 1.53 degree margin |
+| model_agreement | at most 2 degrees, typ | 0.38 deg | typ (code 14) | model against extracted array, absolute phase | met, 1.62 degree margin |
 | logic_bench | no failed check | 0 | one run (RTL, gates, gates with slow and fast delays) | logic netlist | met |
 | logic_reset | no unknown output after pd | 0 | one run | gate netlist in Icarus | met |
 | flow_violations | no routing violation | 0 | one run | routed logic | met |
-| setup_slack_slow, hold_slack_slow | at least 0 ns, 5% derate | 0.096 and 0.447 ns | slow Liberty | routed logic | met |
-| setup_slack_fast, hold_slack_fast | at least 0 ns, 5% derate | 0.693 and 0.150 ns | fast Liberty | routed logic | met |
+| setup_slack_slow, hold_slack_slow | at least 0 ns, 5% derate | 0.060 and 0.453 ns | slow Liberty | routed logic | met |
+| setup_slack_fast, hold_slack_fast | at least 0 ns, 5% derate | 0.697 and 0.159 ns | fast Liberty | routed logic | met |
 
 The project's own rows are below. The array's own configuration (signoff/rotator_array.toml) holds the dnl row on the
-extracted array between the transistor buffers at every corner (0.357 LSB at slow, 0.143 LSB margin), with DRC clean,
-LVS matched and its planted layout fault caught. The array measures 124.53 by 38.94 um.
+extracted array between the transistor buffers at every corner, with DRC clean, LVS matched and its planted layout
+fault caught. The array measures 124.53 by 38.94 um.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
-| dnl_falling | at most 0.5 LSB, every corner | 0.359 LSB | slow | extracted array | met, 0.141 LSB margin |
-| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.467 LSB | slow, sample 5 | extracted array | met, 0.033 LSB margin |
-| output_swing | at least 0.2 V peak differential at the weakest code | 0.091 V | fast (slow 0.126, typ 0.111) | extracted array | unmet, pending after three attempts |
-| duty_error | printed, no limit (stretch row of 3.6 degrees) | 1.09 deg | slow | extracted array | printed |
-| duty_error_mismatch | printed, no limit (stretch row of 3.6 degrees) | 25.7 deg | slow, sample 4 | extracted array | printed (14 of 16 samples over 3.6) |
-| bias_phase_margin | at least 45 degrees, every corner | 81.4 deg | typ and fast (slow 83.4) | schematic | met, 36.4 degree margin |
+| dnl_falling | at most 0.5 LSB, every corner | 0.347 LSB | slow | extracted array | met, 0.153 LSB margin |
+| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.363 LSB | slow, sample 13 | extracted array | met, 0.137 LSB margin |
+| output_swing | at least 0.2 V peak differential at the weakest code | 0.069 V | fast (slow 0.116, typ 0.103) | extracted array | unmet, pending |
+| output_swing_hot | as output_swing, ss, 1.08 V, 105 C | 0.051 V | slow at 105 C | extracted array | unmet, pending |
+| output_wake | at most 20 ns from pd release to 90% of the output swing | 10.6 ns | slow (typ 6.2, fast 5.0) | extracted array | met, 9.4 ns margin |
+| duty_error | at most 3.6 degrees, every corner | 0.67 deg | slow (typ 0.32, fast 0.19) | extracted array | met, 2.93 degree margin |
+| duty_error_mismatch | at most 3.6 degrees in each of 16 samples, slow | 4.61 deg | slow, sample 1 (1 of 16 over) | extracted array | unmet, pending |
+| duty_loop_phase_margin | at least 45 degrees, every corner | 52.3 deg | slow (typ 60.7, fast 71.7) | schematic | met, 7.3 degree margin |
+| duty_loop_startup | at most 50 ns from pd release | 31.9 ns | slow (typ 29.1, fast 18.8) | schematic | met, 18.1 ns margin |
+| duty_loop_residue | at most 2 mV left of 15 mV of output offset | 0.94 mV | fast | schematic | met, 1.06 mV margin |
+| bias_phase_margin | at least 45 degrees, every corner | 81.4 deg | typ (slow 83.4, fast 81.5) | bias and its real loads, extracted array | met, 36.4 degree margin |
 | active_current_logic | at least 0.1 mA, typ | 0.58 mA | typ | schematic (logic) | met |
-| model_dnl | at most 0.5 LSB, every corner | 0.302 LSB | slow and typ (fast 0.299) | model fitted to the extracted array | met, 0.198 LSB margin |
-| model_inl | at most 1 LSB, every corner | 0.170 LSB | fast (slow 0.167, typ 0.168) | model fitted to the extracted array | met, 0.830 LSB margin |
+| model_dnl | at most 0.5 LSB, every corner | 0.316 LSB | slow (typ 0.307, fast 0.303) | model fitted to the extracted array | met, 0.184 LSB margin |
+| model_inl | at most 1 LSB, every corner | 0.171 LSB | typ | model fitted to the extracted array | met, 0.829 LSB margin |
 | logic_timed_slow, logic_timed_fast | no failed check on the routed netlist with slow and fast delays | 0 | one run | routed logic | met |
 | clock_stop_alone | exactly one cell on code_clk after the flow | 1 | one run | routed logic | met |
 
-The active current is the macro deck's 9.03 mA plus 0.58 mA of the logic run as kit transistors through the same code
-ramp. The output buffer does not reach 0.2 V: its three attempts and the reason are in the design notes, section 9.
-The model is compared with the transistors with both phases referred to code 0, because the output buffer's delay is
-more than one pole can carry (design notes, section 13). A row marked pending is listed in signoff/pending with its
-reason.
+The active current is the macro deck's 9.13 mA plus 0.58 mA of the logic run as kit transistors through the same code
+ramp. The output buffer does not reach 0.2 V: its six attempts and the gain table at 5 GHz are in the design notes,
+sections 9 and 16. One of the 16 mismatch samples at slow keeps 4.61 degrees of duty-cycle error (1 of 64 in the
+64-sample run of `make mismatch64`, whose DNL has a mean plus three standard deviations of 0.391 LSB rising and
+0.393 LSB falling). A row marked pending is listed in signoff/pending with its reason, as is the planted fault that
+reverses the duty-cycle loop against duty_error: the output then stops crossing zero and the sweep gives no figure,
+which signoff counts as no change from pass to fail, while the same patch fails duty_loop_residue.
 
 ## 3 Ports
 
