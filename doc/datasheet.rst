@@ -251,8 +251,8 @@ samples.
 The supply bench ramps vdd by 100 mV over 100 ns at code 0, at typ, and fits
 the output delay and the summing-node amplitude against the supply over nine
 windows of 10 ns (``make supply``, extracted array between schematic
-blocks). For 10 mV of vdd the output moves by {SUPPLY_PS} ps and the
-summing-node amplitude by {SUPPLY_PCT}%.
+blocks). For 10 mV more vdd the output comes 0.11 ps earlier and the
+summing-node amplitude grows by 0.84%.
 
 9 Input sensitivity
 ===================
@@ -360,9 +360,7 @@ slow    2.97        0.688                 0.39 (code 9)
 fast    4.16        0.671                 0.30 (code 16)
 ======  ==========  ====================  ========================
 
-``make tracking`` runs the model fitted at typ in a bang-bang loop. The runs
-below were made with the model fitted to the summing node, before the
-weights were fitted to the output, and were not run again. The loop
+``make tracking`` runs the model fitted at typ in a bang-bang loop. The loop
 samples a reference sine on every rising output edge, brings the early or
 late bit into the 625 MHz domain and moves the code by one when an up/down
 count reaches 4 or -4. The next table gives the runs of the model, not the
@@ -371,17 +369,17 @@ transistors (``make tracking``, figures from 0.2 us on).
 =============================  ==================  ==============
 Figure                         100 ppm, 4 us       Fixed phase
 =============================  ==================  ==============
-Mean code slope (codes/us)     -16.02 (16.00 due)  none
-Phase error, peak (ps)         11.0                4.3
-Phase error, rms (ps)          4.5                 3.7
+Mean code slope (codes/us)     -16.00 (16.00 due)  none
+Phase error, peak (ps)         10.8                6.8
+Phase error, rms (ps)          4.4                 4.8
 Cycle slips                    0                   0
-Codes visited at the end       every code          8 and 9
+Codes visited at the end       every code          5 and 6
 =============================  ==================  ==============
 
-The loop follows the 100 ppm offset at its mean slope within 0.2%, one code
-cycle every 2 us, and dithers between two neighbouring codes at a fixed
-phase. The model and its clocks carry no noise, so these errors come from the
-code steps and the loop's latency alone.
+The loop follows the 100 ppm offset at its mean slope within 0.02% and
+dithers between two neighbouring codes at a fixed phase. The model and its
+clocks carry no noise, so these errors come from the code steps and the
+loop's latency alone.
 
 12 Code logic
 =============

@@ -1002,8 +1002,7 @@ array figure is the rising edge's. With the summing-node weights the model's
 code-0 phase sat 23 to 36 degrees ahead of the transistors'. The worst phase
 error is 0.39 degrees against the 2 degrees of the specification, on
 absolute phase. The rows model_dnl and model_inl hold the model's figures at
-every corner. The tracking runs below were made with the model fitted to the
-summing node before this change, and were not run again.
+every corner.
 
 The planted fault array_group_on_wrong_control exchanges en0 and en1 at the
 array instance of rotator_core. ``signoff sim`` of the model bench at typ on
@@ -1024,8 +1023,8 @@ taken from 0.2 us on. Phase errors are the times between each rising output
 edge and the nearest rising reference edge, and a cycle slip is a jump of
 that error by more than half a period.
 
-The table gives both runs (model fitted at typ, ``make tracking``, run twice
-with the same figures). The whole target took 2.5 to 3.3 minutes.
+The table gives both runs (model fitted to the output at typ, ``make
+tracking``).
 
 .. list-table::
    :header-rows: 1
@@ -1037,36 +1036,37 @@ with the same figures). The whole target took 2.5 to 3.3 minutes.
      - 4.0
      - 1.0
    * - Mean code slope (codes per us)
-     - -16.02 (16.00 expected)
+     - -16.00 (16.00 expected)
      - none
    * - Code cycles over the run
-     - 2.56
+     - 1.66
      - none
    * - Codes held at the end
      - every code
-     - 8 and 9
+     - 5 and 6
    * - Phase error, peak (ps)
-     - 11.0
-     - 4.3
+     - 10.8
+     - 6.8
    * - Phase error, rms (ps)
-     - 4.5
-     - 3.7
+     - 4.4
+     - 4.8
    * - Phase error, mean (ps)
-     - -1.9
-     - -0.6
+     - -2.2
+     - -3.3
    * - Cycle slips
      - 0
      - 0
    * - ngspice time, one thread (s)
-     - 41 to 68
-     - 13 to 17
+     - 53
+     - 16
 
-The loop reached code 15 from code 0 within 0.13 us and then followed the
-offset at its mean slope within 0.2%, one code cycle every 2.0 us, with no
-slip. At a fixed phase the code dithers between two neighbouring codes, the
-least a bang-bang loop can do. The model and its clocks carry no noise, so
-the dither and the phase error come from the loop's code steps and latency
-alone.
+The loop followed the offset at its mean slope within 0.02% with no slip.
+At a fixed phase the code dithers between two neighbouring codes, the least a
+bang-bang loop can do. The model and its clocks carry no noise, so the dither
+and the phase error come from the loop's code steps and latency alone. With
+the weights fitted to the summing node, before the model's phase was made
+absolute, the hold run settled between codes 8 and 9 with 4.3 ps of peak
+error.
 
 14 Logic verification and flow
 ===============================
