@@ -39,6 +39,30 @@ proc expect_row {table pattern} {
     }
 }
 
+# Runs one table of tools/figure_tables.tcl and returns its text.
+proc figure_table {mode run {run_name ""}} {
+    global tclsh root
+    close [file tempfile output .rst]
+    exec $tclsh [file join $root tools figure_tables.tcl] $mode $run $output {*}[expr {$run_name eq "" ? "" : [list $run_name]}]
+    set channel [open $output r]
+    set table [read $channel]
+    close $channel
+    file delete $output
+    return $table
+}
+
+# One table of tools/figure_tables.tcl must fail with a message that
+# matches the pattern.
+proc expect_table_failure {mode run pattern} {
+    global tclsh root problems
+    set status [catch {
+        exec $tclsh [file join $root tools figure_tables.tcl] $mode $run /dev/null 2>@1
+    } message]
+    if {!$status || ![regexp $pattern $message]} {
+        lappend problems "status $status, message '$message'"
+    }
+}
+
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -65,12 +89,7 @@ case known_rows {
 # The weakest output is in the first sample and the worst duty-cycle error
 # in the last.
 case output_table {
-    close [file tempfile output .rst]
-    exec $tclsh [file join $root tools figure_tables.tcl] output $cases/run $output
-    set channel [open $output r]
-    set table [read $channel]
-    close $channel
-    file delete $output
+    set table [figure_table output $cases/run]
     expect_row $table {^typ +0.111 V +1 +1.00 deg +25$}
     expect_row $table {^fast +0.0912 V +7 +0.645 deg +17$}
     expect_row $table {^slow, 2 samples, worst +0.105 V \(sample 1\) +5.00 deg \(sample 2\)$}
@@ -81,12 +100,7 @@ case output_table {
 # Three samples: rising DNL worst in sample 2, falling DNL and INL in
 # sample 1, amplitude spread in sample 3.
 case statistics_table {
-    close [file tempfile output .rst]
-    exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/samples $output "a test run"
-    set channel [open $output r]
-    set table [read $channel]
-    close $channel
-    file delete $output
+    set table [figure_table statistics $cases/samples "a test run"]
     expect_row $table {^DNL, rising edges +0.350 LSB +0.0500 LSB +0.400 LSB \(sample 2\) +0.500 LSB$}
     expect_row $table {^DNL, falling edges +0.390 LSB +0.0300 LSB +0.420 LSB \(sample 1\) +0.480 LSB$}
     expect_row $table {^INL +0.200 LSB +0.0500 LSB +0.250 LSB \(sample 1\) +0.350 LSB$}
@@ -98,12 +112,7 @@ case statistics_table {
 # Phase margin is least at slow, start-up longest at slow, residue largest
 # at fast.
 case duty_table {
-    close [file tempfile output .rst]
-    exec $tclsh [file join $root tools figure_tables.tcl] duty $cases/duty_run $output
-    set channel [open $output r]
-    set table [read $channel]
-    close $channel
-    file delete $output
+    set table [figure_table duty $cases/duty_run]
     expect_row $table {^typ +60.4 deg +30.2 ns +1.13 mV$}
     expect_row $table {^slow +52.4 deg +36.9 ns +0.891 mV$}
     expect_row $table {^fast +73.7 deg +26 ns +1.32 mV$}
@@ -111,12 +120,7 @@ case duty_table {
 
 # The residue at fast is missing from the values, so the table must fail.
 case duty_table_missing {
-    set status [catch {
-        exec $tclsh [file join $root tools figure_tables.tcl] duty $cases/duty_missing /dev/null 2>@1
-    } message]
-    if {!$status || ![regexp {no value of row duty_loop_residue at fast} $message]} {
-        lappend problems "status $status, message '$message'"
-    }
+    expect_table_failure duty $cases/duty_missing {no value of row duty_loop_residue at fast}
 }
 
 # ----------------------------------------------------------------------------
@@ -144,30 +148,15 @@ case missing_values {
 }
 
 case output_sample_without_figure {
-    set status [catch {
-        exec $tclsh [file join $root tools figure_tables.tcl] output $cases/bad_run /dev/null 2>@1
-    } message]
-    if {!$status || ![regexp {slow_sample_1/post.log: no figure out_peak_min_v} $message]} {
-        lappend problems "status $status, message '$message'"
-    }
+    expect_table_failure output $cases/bad_run {slow_sample_1/post.log: no figure out_peak_min_v}
 }
 
 case statistics_without_figure {
-    set status [catch {
-        exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/samples_bad /dev/null 2>@1
-    } message]
-    if {!$status || ![regexp {slow_sample_2/post.log: no figure dnl_falling_lsb} $message]} {
-        lappend problems "status $status, message '$message'"
-    }
+    expect_table_failure statistics $cases/samples_bad {slow_sample_2/post.log: no figure dnl_falling_lsb}
 }
 
 case statistics_one_sample {
-    set status [catch {
-        exec $tclsh [file join $root tools figure_tables.tcl] statistics $cases/bad_run/sweep/slow_sample_1 /dev/null 2>@1
-    } message]
-    if {!$status || ![regexp {0 samples of the sweep bench, at least 2 needed} $message]} {
-        lappend problems "status $status, message '$message'"
-    }
+    expect_table_failure statistics $cases/bad_run/sweep/slow_sample_1 {0 samples of the sweep bench, at least 2 needed}
 }
 
 finish
