@@ -24,9 +24,10 @@ The output buffer couples the summing node through 435 fF into a 24 um
 pre-amplifier (1.2 mA, 630 ohm loads), whose loads carry a cross-coupled 6 um
 pair (0.3 mA) as a negative resistance. A second coupling (255 fF) drives a
 20 um output stage (1.3 mA, 760 ohm) into 50 fF per side. Both couplings
-return to gbias through rppd (0.55 and 1 kohm, 0.24 and 0.25 ns), and gbias
-sits one replica Vgs above a source level of about 0.4 V, so every pair source
-of the buffer stays near 0.3 to 0.4 V at every corner. The couplings remove
+return through rppd (0.35 and 0.6 kohm, 0.15 ns each) to gbias, which sits
+one replica Vgs above a source level of about 0.4 V, so every pair source of
+the buffer stays near 0.3 to 0.4 V at every corner. The second coupling
+returns through the duty-cycle loop's trim nodes (section 16). The couplings remove
 the code-dependent DC that the unit pairs' offsets put on the summing node,
 which moved the rising and falling crossings in opposite directions in the
 first cut (section 6).
@@ -277,7 +278,9 @@ Vds - vdss over the window, with PSP's vdss.
      - 1.41 / 1.20 / 1.28
      - 1.63 / 1.36 / 1.46
 
-The first level of the plan holds: every array pair keeps 288 mV or more
+The output buffer's tails were later made of 8 um by 0.25 um units, and
+their margins with the duty-cycle loop are in section 16 (101 to 137 mV at
+slow). The first level of the plan holds: every array pair keeps 288 mV or more
 above vdss at the swing peak at fast. The second holds at typ and fast but
 not at slow, where the array tail runs 39 mV into triode and the buffer
 tails keep 31 to 89 mV against 100 mV. The array tail is limited by its 2 um
