@@ -32,8 +32,9 @@ the code-dependent DC that the unit pairs' offsets put on the summing node,
 which moved the rising and falling crossings in opposite directions in the
 first cut (section 6).
 
-The table gives the sweep bench at each corner on the final sizes, from
-``signoff sim`` of the sweep bench (extracted array, nominal devices).
+The table gives the sweep bench at each corner on the final sizes, with the
+duty-cycle loop, from the CI sign-off run (extracted array, nominal
+devices).
 
 .. list-table::
    :header-rows: 1
@@ -43,40 +44,40 @@ The table gives the sweep bench at each corner on the final sizes, from
      - typ
      - fast
    * - DNL, rising edges (LSB)
-     - 0.353
-     - 0.358
-     - 0.318
-   * - DNL, falling edges (LSB)
-     - 0.359
      - 0.345
-     - 0.311
+     - 0.307
+     - 0.304
+   * - DNL, falling edges (LSB)
+     - 0.347
+     - 0.318
+     - 0.302
    * - INL (LSB)
-     - 0.204
-     - 0.204
-     - 0.187
+     - 0.196
+     - 0.167
+     - 0.172
    * - Amplitude spread (dB)
-     - 0.701
-     - 0.696
-     - 0.692
+     - 0.700
+     - 0.695
+     - 0.691
    * - Summing node at the weakest code (V peak)
      - 0.054
      - 0.054
      - 0.052
    * - Duty-cycle error (deg)
-     - 1.09
-     - 1.00
-     - 0.64
+     - 0.67
+     - 0.32
+     - 0.19
    * - out_p - out_n at the weakest code (V peak)
-     - 0.126
-     - 0.111
-     - 0.091
+     - 0.116
+     - 0.103
+     - 0.069
    * - Core supply current (mA)
-     - 7.57
-     - 8.85
-     - 10.30
+     - 7.51
+     - 8.94
+     - 10.63
 
 The output does not reach the 0.2 V of the own output_swing row at any corner
-(section 9). The summing node gives only 0.054 V peak at the weakest code at
+(sections 9 and 16). The summing node gives only 0.054 V peak at the weakest code at
 typ with the extracted array, against 0.074 V from the same bench on the
 schematic array, because the drawn array puts 89 fF on each summing node
 (section 7).
