@@ -214,18 +214,18 @@ the bias lines settle (section 6).
 
 A duty-cycle loop holds the rising-to-falling edge spacing of out_p - out_n
 at 180 degrees. It senses the average of out_p - out_n through 12 kohm into
-a 48 um2 pair, amplifies it with its dominant pole near 30 MHz and steers a
-20 uA sink pair into the two bias returns of the output stage's coupling,
-which moves the output stage's input DC by up to about 35 mV. The receiver
-samples on both edges, so the rows duty_error and duty_error_mismatch hold
-the spacing within 3.6 degrees (2 ps) at every code, corner and sample.
-The loop's own rows come from two benches: duty_loop measures its phase
-margin by Tian's double injection at the balanced operating point, and
-duty_start releases pd with 5 GHz clocks at the buffer and 20 uA pulled from
-out_p (about 15 mV of output offset), and measures the time until the
-correction stays within 0.3 mV of its final value (about 0.5 degrees of
-duty-cycle error) and the output offset left. The table gives them at each
-corner (CI sign-off run, schematic blocks).
+a 48 um2 pair, amplifies it with a loop unity-gain frequency of 23 to 37 MHz
+and steers a 20 uA sink pair into the two bias returns of the output stage's
+coupling, which moves the output stage's input DC by up to about 35 mV. The
+receiver samples on both edges, so the rows duty_error and
+duty_error_mismatch hold the spacing within 3.6 degrees (2 ps) at every
+code, corner and sample. The loop's own rows come from two benches:
+duty_loop measures its phase margin by Tian's double injection at the
+balanced operating point, and duty_start releases pd with 5 GHz clocks at
+the buffer and 20 uA pulled from out_p (about 15 mV of output offset), and
+measures the time until the correction stays within 0.3 mV of its final
+value (about 0.5 degrees of duty-cycle error) and the output offset left.
+The table gives them at each corner (CI sign-off run, schematic blocks).
 
 .. include:: duty_table.rst
 
