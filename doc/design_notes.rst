@@ -202,9 +202,12 @@ it shared the machine). Its logic run holds the gate
 netlist as 1,100 kit transistors through the whole 32-code ramp, at a largest
 step of 100 ps (10 ps gave the same current within 0.1% at 1.3 times the
 time), and the macro deck runs 98 ns of the whole circuit at 10 ps. The
-whole ``.ci/run`` took 19.0 minutes (1137 s) on 8 cores on a clean clone,
-against its budget of 30, with the model, logic and flow benches and three
-planted faults (144 s of the run for the faults).
+whole ``.ci/run`` took 27.7 minutes (1663 s) on 8 cores on a clean clone,
+alone on the machine, against its budget of 30, with the duty-cycle loop's
+benches, the output swing at ss, 1.08 V, 105 C and five fault entries
+(998 s for the rows of signoff/rotator.toml and 422 s for its faults). In
+that run the rotate decks took 6.1 and 5.5 minutes of wall time at typ
+beside the other runs. Before this work it took 19.0 minutes (1137 s).
 
 4 Operating points
 ==================
