@@ -465,10 +465,11 @@ named were built for E1 to E4.
        to 0.15 LSB against 0.08) and the output buffer's nominal share
        (about 0.07 LSB) are over the DNL budget.
      - major
-     - The duty-cycle loop's trim capacitor settles the output stage's coupling
-       faster, which lowered the worst DNL of the 16 samples. The 64-sample
-       statistics are in the datasheet. The offset term and the output buffer's
-       nominal share stay over the DNL budget.
+     - No change aimed at DNL. With the duty-cycle loop and the capacitor
+       between its trim nodes in place, the worst of the 16 samples fell to
+       0.382 LSB rising and 0.363 LSB falling, and over 64 samples (make
+       mismatch64) mean + 3 sigma is 0.391 and 0.393 LSB. Which change made
+       the gain was not separated.
      - dnl_mismatch and dnl_falling_mismatch (16 samples at slow); the
        64-sample sweep at slow outside CI, in the datasheet
    * - E5
