@@ -267,13 +267,14 @@ proc phase::fundamental {times values start end periods} {
 # Window figures
 # ----------------------------------------------------------------------------
 
-# Loads the columns and finds the crossings once for all windows.
-proc phase::load {path ref out sum} {
+# Loads the columns and finds the crossings once for all windows. Extra
+# columns are kept under their names in the dict extra.
+proc phase::load {path ref out sum {extra {}}} {
     set names [list $ref $out]
     if {$sum ne ""} {
         lappend names $sum
     }
-    set waves [read_waves $path $names]
+    set waves [read_waves $path [concat $names [lmap name $extra {expr {$name in $names ? [continue] : $name}}]]]
     set times [dict get $waves time]
     set record [dict create \
         times         $times \
@@ -286,6 +287,9 @@ proc phase::load {path ref out sum} {
         sum           {}]
     if {$sum ne ""} {
         dict set record sum [dict get $waves $sum]
+    }
+    foreach name $extra {
+        dict set record extra $name [dict get $waves $name]
     }
     return $record
 }
@@ -579,9 +583,9 @@ proc phase::supply {path options} {
     if {$step <= 0.0} {
         usage_error "--step must be positive"
     }
-    set record [load $path [dict get $options ref] [dict get $options out] [dict get $options sum]]
     set column [dict get $options supply]
-    set supply [dict get [read_waves $path [list $column]] $column]
+    set record [load $path [dict get $options ref] [dict get $options out] [dict get $options sum] [list $column]]
+    set supply [dict get $record extra $column]
 
     set volts {}
     set delays {}
