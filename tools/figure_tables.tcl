@@ -152,6 +152,7 @@ proc tables::statistics {run output {run_name ""}} {
     if {$count < 2} {
         fail "$run: $count samples of the sweep bench, at least 2 needed"
     }
+    set corners [lsort -unique [lmap {corner sample folder} $found {set corner}]]
     set rows [list [list Figure Mean Sigma Worst {Mean + 3 sigma}]]
     foreach {name label unit} $figures {
         set values {}
@@ -173,7 +174,7 @@ proc tables::statistics {run output {run_name ""}} {
             "[results::figure [lindex $worst 0]] $unit (sample [lindex $worst 1])" \
             "[results::figure [expr {$mean + 3.0 * $sigma}]] $unit"]
     }
-    write $output "$run (sweep bench, $count samples at $corner)" $rows $run_name
+    write $output "$run (sweep bench, $count samples at [join $corners {, }])" $rows $run_name
 }
 
 proc tables::jitter {run output {run_name ""}} {
