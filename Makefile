@@ -204,15 +204,17 @@ SENSITIVITY := build/sensitivity
 # Tables from the last sign-off run, which signoff run leaves in
 # build/signoff/rotator. The jitter table comes from that run once it holds
 # the noise bench, and from make noise until then.
-DATASHEET_TABLES := doc/results_table.rst doc/power_table.rst doc/wake_table.rst doc/duty_table.rst \
-                    doc/output_table.rst
+FIGURE_TABLES    := doc/power_table.rst doc/wake_table.rst doc/duty_table.rst doc/output_table.rst
+DATASHEET_TABLES := doc/results_table.rst $(FIGURE_TABLES)
 
 datasheet-tables: $(DATASHEET_TABLES) $(if $(wildcard $(SIGNOFF_RUN)/noise),jitter-table-signoff)
 
 doc/results_table.rst: $(SIGNOFF_RUN)/values.csv tools/results_table.tcl $(CONFIG) signoff/pending
 	$(TCLSH) tools/results_table.tcl $(CONFIG) $(SIGNOFF_RUN)/values.csv $@
 
-doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results_table.tcl
+# The statistics and jitter tables come from runs of their own, so they
+# are not made by this rule.
+$(FIGURE_TABLES): doc/%_table.rst: $(SIGNOFF_RUN)/values.csv tools/figure_tables.tcl tools/results_table.tcl
 	$(TCLSH) tools/figure_tables.tcl $* $(SIGNOFF_RUN) $@
 
 jitter-table-signoff:
