@@ -34,7 +34,7 @@ vclkcm    clkcm    0  {vdd - 0.1}
 * gate loads a low-impedance node, and both copies hold the same DC point.
 xrefv     vsupply  0  pd  irefv  rotator_reference
 xampv     vsupply  0  pd  irefv  setv  inv  gatev  rotator_bias_amplifier
-xlinesv   vsupply  0  pd  gatev  repv  setv  nbinv  nbarrv  nboutv  rotator_bias_lines
+xlinesv   vsupply  0  pd  gatev  repv  setv  nbinv  nbarrv  nboutv  vsupply  rotator_bias_lines
 vinjv     inv      repv  dc 0 ac 1
 
 xbufiv    vsupply  0  pd  clkipv  clkinv  arripv  arrinv  nbinv  rotator_input_buffer
@@ -59,7 +59,7 @@ xdutyv    vsupply  0  pd  outpv  outnv  trimpv  trimnv  nboutv  rotator_duty_loo
 
 xrefi     vsupply  0  pd  irefi  rotator_reference
 xampi     vsupply  0  pd  irefi  seti  ini  gatei  rotator_bias_amplifier
-xlinesi   vsupply  0  pd  gatei  repi  seti  nbini  nbarri  nbouti  rotator_bias_lines
+xlinesi   vsupply  0  pd  gatei  repi  seti  nbini  nbarri  nbouti  vsupply  rotator_bias_lines
 vinji     ini      repi  dc 0 ac 0
 iinji     0        ini   dc 0 ac 1
 

@@ -35,7 +35,7 @@ vsum      vsum     0  {vdd - sum_drop}
 * 0.76 kohm drives 12 kohm. The buffer inputs sit at the summing-node DC
 * through a summing load each.
 xrefv     vsupply  0  pd  irefv  rotator_reference
-xbiasv    vsupply  0  pd  irefv  nbinv  nbarrv  nboutv  rotator_bias
+xbiasv    vsupply  0  pd  irefv  nbinv  nbarrv  nboutv  vsupply  rotator_bias
 xbufv     vsupply  0  pd  inpv  innv  outpv  outnv  nboutv  trimpv  trimnv  rotator_output_buffer
 xloopv    vsupply  0  pd  sensepv  sensenv  trimpv  trimnv  nboutv  rotator_duty_loop
 xrinpv    vsum     inpv   0  rppd w=2u l=1u
@@ -50,7 +50,7 @@ vinjnv    sensenv  outnv  dc 0 ac -0.5
 * ----------------------------------------------------------------------------
 
 xrefi     vsupply  0  pd  irefi  rotator_reference
-xbiasi    vsupply  0  pd  irefi  nbini  nbarri  nbouti  rotator_bias
+xbiasi    vsupply  0  pd  irefi  nbini  nbarri  nbouti  vsupply  rotator_bias
 xbufi     vsupply  0  pd  inpi  inni  outpi  outni  nbouti  trimpi  trimni  rotator_output_buffer
 xloopi    vsupply  0  pd  sensepi  senseni  trimpi  trimni  nbouti  rotator_duty_loop
 xrinpi    vsum     inpi   0  rppd w=2u l=1u

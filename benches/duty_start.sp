@@ -51,7 +51,7 @@ ioffset   outp     0  dc {offset}
 * ----------------------------------------------------------------------------
 
 xref      vsupply  0  pd  iref  rotator_reference
-xbias     vsupply  0  pd  iref  nb_in  nb_arr  nb_out  rotator_bias
+xbias     vsupply  0  pd  iref  nb_in  nb_arr  nb_out  vsupply  rotator_bias
 xbuf      vsupply  0  pd  inp  inn  outp  outn  nb_out  trim_p  trim_n  rotator_output_buffer
 xloop     vsupply  0  pd  outp  outn  trim_p  trim_n  nb_out  rotator_duty_loop
 xrinp     clkp     inp    0  rppd w=2u l=1u

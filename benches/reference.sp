@@ -56,7 +56,7 @@ xroutput  toutput  doutput  0  rppd w=20u l=1u
 
 xreference  vddref   0  pd  irefout  rotator_reference
 vmeas       irefout  iref  0
-xbias       vddbias  0  pd  iref  nb_in  nb_arr  nb_out  rotator_bias
+xbias       vddbias  0  pd  iref  nb_in  nb_arr  nb_out  vddbias  rotator_bias
 
 * array tails
 xtail1   darray  nb_arr  0  0  sg13_lv_nmos w=4u l=0.5u ng=1

@@ -6,9 +6,9 @@
 * Analog core
 * ----------------------------------------------------------------------------
 .subckt rotator_core vdd vss pd clk_i_p clk_i_n clk_q_p clk_q_n out_p out_n
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 iquad
 xref   vdd vss pd iref rotator_reference
-xbias  vdd vss pd iref nb_in nb_arr nb_out rotator_bias
+xbias  vdd vss pd iref nb_in nb_arr nb_out iquad rotator_bias
 xbufi  vdd vss pd clk_i_p clk_i_n ip in nb_in rotator_input_buffer
 xbufq  vdd vss pd clk_q_p clk_q_n qp qn nb_in rotator_input_buffer
 xarray vdd vss ip in qp qn sum_p sum_n
@@ -31,5 +31,5 @@ xdrive ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 ctrl5 ctrl6 ctrl7 ctrl8 ctrl9 ctrl10 ctrl11
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + vdd vss rotator_drivers
 xcore  vdd vss pd clk_i_p clk_i_n clk_q_p clk_q_n out_p out_n
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 rotator_core
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 vdd rotator_core
 .ends rotator

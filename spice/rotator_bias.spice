@@ -22,7 +22,7 @@ xofft   tail    pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * Replica, mirrors and lines
 * ----------------------------------------------------------------------------
 
-.subckt rotator_bias_lines vdd vss pd gate replica setpoint nb_in nb_arr nb_out
+.subckt rotator_bias_lines vdd vss pd gate replica setpoint nb_in nb_arr nb_out iquad
 
 * power-down inverse
 xinvn   pdb     pd      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
@@ -70,6 +70,13 @@ xpcout  nb_out  pcasc   mout    vdd  sg13_lv_pmos w=3u    l=0.3u  ng=1 m=7
 xdout   nb_out  nb_out  outfoot vss  sg13_lv_nmos w=6.9u  l=0.25u ng=1       $ an 8u by 0.25u tail above its foot switch then carries 100 uA
 xdoutsw outfoot pdb     vss     vss  sg13_lv_nmos w=3.4u  l=0.13u ng=1       $ copies the buffer's foot switches, 25 uA/um
 
+* quadrature generator line
+* The line leaves as a current, so the generator's own diode sets its tail
+* gates and a rotator without the generator ties iquad to vdd and draws
+* nothing from it.
+xpquad  mquad   pgate   vdd     vdd  sg13_lv_pmos w=3u    l=0.15u ng=1 m=4   $ 49 uA at typ
+xpcquad iquad   pcasc   mquad   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=1 m=4
+
 * power-down clamps
 xoffp   pgate   pdb     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xoffa   nb_arr  pd      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
@@ -96,7 +103,7 @@ cwout   nb_out  vss  30f   $ estimated wire load, 150 um to the output buffer
 * Bias
 * ----------------------------------------------------------------------------
 
-.subckt rotator_bias vdd vss pd iref nb_in nb_arr nb_out
+.subckt rotator_bias vdd vss pd iref nb_in nb_arr nb_out iquad
 xamp    vdd     vss     pd      iref    setpoint replica gate  rotator_bias_amplifier
-xlines  vdd     vss     pd      gate    replica setpoint nb_in nb_arr nb_out  rotator_bias_lines
+xlines  vdd     vss     pd      gate    replica setpoint nb_in nb_arr nb_out iquad  rotator_bias_lines
 .ends rotator_bias
