@@ -17,7 +17,7 @@ LOGIC    := build/logic
 CONFIG   := signoff/rotator.toml
 
 .DELETE_ON_ERROR:
-.PHONY: all logic pattern test rotate supply sweep signoff clean clean-logic
+.PHONY: all logic pattern test rotate supply sweep quadrature sweep-pq signoff clean clean-logic
 
 all: logic pattern layout model
 
@@ -169,6 +169,7 @@ test:
 	$(TCLSH) tests/test_tracking.tcl
 	$(TCLSH) tests/test_jitter.tcl
 	$(TCLSH) tests/test_tables.tcl
+	$(TCLSH) tests/test_array_weights.tcl
 
 # The main job: the rotate bench at the typical corner, phase of every code.
 # signoff sim shortens long lists, so the phases come from the bench's log.
@@ -186,6 +187,22 @@ sweep: all
 	signoff sim $(CONFIG) sweep --corner typ --samples 0 --out build/sweep
 	grep -h "^phase_code\|^amplitude_code" build/sweep/spec/sweep/typ/post.log
 
+# The quadrature generator into the rotator core at typ, one run a clock
+# frequency, and rotator_pq through all codes at typ. The amplitude row of
+# the generator and the output swing row of rotator_pq are missed, so
+# signoff sim's exit 1 passes only with a missed row in its log.
+quadrature: all
+	mkdir -p build
+	signoff sim $(CONFIG) quadrature --corner typ --samples 0 --out build/quadrature \
+	    > build/quadrature.log 2>&1 || grep -q "^row .*, missed" build/quadrature.log
+	grep -H "^quad_error\|^imbalance\|^amplitude" build/quadrature/spec/quadrature/typ_freq_*/post.log
+
+sweep-pq: all
+	mkdir -p build
+	signoff sim $(CONFIG) sweep_pq --corner typ --samples 0 --out build/sweep_pq \
+	    > build/sweep_pq.log 2>&1 || grep -q "^row .*, missed" build/sweep_pq.log
+	grep -h "^phase_code\|^amplitude_code\|^dnl\|^inl" build/sweep_pq/spec/sweep_pq/typ/post.log
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -196,7 +213,7 @@ clean: clean-logic
 # Datasheet
 # ----------------------------------------------------------------------------
 
-.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise mismatch64
+.PHONY: datasheet-tables jitter-table-signoff plots sensitivity sensitivity-runs noise mismatch64 swing90
 
 SIGNOFF_RUN := build/signoff/rotator/spec
 SENSITIVITY := build/sensitivity
@@ -204,7 +221,8 @@ SENSITIVITY := build/sensitivity
 # Tables from the last sign-off run, which signoff run leaves in
 # build/signoff/rotator. The jitter table comes from that run once it holds
 # the noise bench, and from make noise until then.
-FIGURE_TABLES    := doc/power_table.rst doc/wake_table.rst doc/duty_table.rst doc/output_table.rst
+FIGURE_TABLES    := doc/power_table.rst doc/wake_table.rst doc/duty_table.rst doc/output_table.rst \
+                    doc/quadrature_table.rst doc/pq_table.rst
 DATASHEET_TABLES := doc/results_table.rst $(FIGURE_TABLES)
 
 datasheet-tables: $(DATASHEET_TABLES) $(if $(wildcard $(SIGNOFF_RUN)/noise),jitter-table-signoff)
@@ -241,6 +259,17 @@ mismatch64: all
 	    > $(MISMATCH).log 2>&1 || grep -q "^row .*, missed" $(MISMATCH).log
 	$(TCLSH) tools/figure_tables.tcl statistics $(MISMATCH)/spec doc/statistics_table.rst \
 	    "the 64-sample run of make mismatch64 (sweep bench at slow, extracted array between schematic blocks)"
+
+# The sweep bench in 16 samples at slow with the I and Q clocks at 90 mV
+# peak-to-peak, about what a passive polyphase filter alone would leave,
+# outside CI. Its missed rows are the record, as in mismatch64.
+SWING90 := build/swing90
+
+swing90: all
+	signoff sim $(CONFIG) sweep --corner slow --samples 16 --at swing=0.0225 -j 3 --out $(SWING90) \
+	    > $(SWING90).log 2>&1 || grep -q "^row .*, missed" $(SWING90).log
+	$(TCLSH) tools/figure_tables.tcl statistics $(SWING90)/spec doc/swing90_table.rst \
+	    "the 16-sample run of make swing90 (sweep bench at slow, clocks at 90 mV peak-to-peak, extracted array between schematic blocks)"
 
 # Input sensitivity: the sweep bench at typ and slow with each clock error
 # alone, two runs at a time. signoff sim exits 1 on a missed row, and the

@@ -25,7 +25,9 @@ model_array: array between its buffers through all 32 codes, for the model fit
 * Code steps
 * ----------------------------------------------------------------------------
 * vdd comes from the sign-off header, so the deck sets none of its own.
+.param first  = 2n
 .include code_steps.spice
+.include rotator_dut.spice
 
 * ----------------------------------------------------------------------------
 * Run

@@ -29,7 +29,9 @@ sweep: phase and amplitude of all 32 codes from the active operating point
 * ----------------------------------------------------------------------------
 * Code steps
 * ----------------------------------------------------------------------------
+.param first  = 2n
 .include code_steps.spice
+.include rotator_dut.spice
 
 * ----------------------------------------------------------------------------
 * Measures

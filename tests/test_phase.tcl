@@ -268,6 +268,170 @@ case supply_flat {
 }
 
 # ----------------------------------------------------------------------------
+# Quadrature
+# ----------------------------------------------------------------------------
+
+# i is 0.3 V pp at 5 GHz, sampled every 5 ps. A q column lags it by lag
+# degrees with the given peak and offset.
+proc sine {peak lag offset time} {
+    set angle [expr {2.0 * acos(-1.0) * (5e9 * ($time - 17e-12) - $lag / 360.0)}]
+    return [expr {$peak * sin($angle) + $offset}]
+}
+
+proc half_rate {time} {
+    return [sine 0.135 0.0 0.0 [expr {0.5 * ($time - 17e-12) + 17e-12}]]
+}
+
+# pulled low for 20 ps across one of its peaks
+proc glitched {time} {
+    if {abs($time - 1.117e-9) < 10e-12} {
+        return -0.05
+    }
+    return [sine 0.15 90.0 0.0 $time]
+}
+
+# One row is spoilt when garbled names its index.
+proc write_waves {path columns {garbled -1}} {
+    set channel [open $path w]
+    puts $channel [join [concat time [dict keys $columns]] " "]
+    for {set row 0} {$row <= 440} {incr row} {
+        set time [expr {5e-12 * $row}]
+        set line [list [format %.7e $time]]
+        foreach wave [dict values $columns] {
+            lappend line [format %.6g [{*}$wave $time]]
+        }
+        if {$row == $garbled} {
+            lset line 1 0.1x7
+        }
+        puts $channel [join $line " "]
+    }
+    close $channel
+}
+
+close [file tempfile quadrature_folder]
+file delete $quadrature_folder
+file mkdir $quadrature_folder
+set quadrature [file join $quadrature_folder quadrature.txt]
+write_waves $quadrature {
+    i       {sine 0.15 0.0 0.0}
+    i_high  {sine 0.15 0.0 0.005}
+    q       {sine 0.135 91.5 0.005}
+    q_low   {sine 0.135 91.5 -0.005}
+    q_early {sine 0.135 88.5 0.005}
+    q_ideal {sine 0.15 90.0 0.0}
+    q_glitch glitched
+    q_half  half_rate
+}
+set quadrature_garbled [file join $quadrature_folder garbled.txt]
+write_waves $quadrature_garbled {i {sine 0.15 0.0 0.0} q {sine 0.15 90.0 0.0}} 200
+
+# An offset moves the rising crossings of q earlier and the falling ones
+# later by asin(offset / peak).
+set offset_shift [expr {asin(0.005 / 0.135) * 180.0 / acos(-1.0)}]
+set imbalance    [expr {20.0 * log10(1.0 / 0.9)}]
+set window       {--start 0.1e-9 --end 2.1e-9}
+
+case quadrature_known {
+    set result [figures quadrature $quadrature --i i --q q {*}$window]
+    expect_figure $result quad_error_rising_deg  [expr {1.5 - $offset_shift}] 0.02
+    expect_figure $result quad_error_falling_deg [expr {1.5 + $offset_shift}] 0.02
+    expect_figure $result quad_error_deg         [expr {1.5 + $offset_shift}] 0.02
+    expect_figure $result amplitude_i_mv         300.0 0.3
+    expect_figure $result amplitude_q_mv         270.0 0.3
+    expect_figure $result imbalance_db           $imbalance 0.005
+    expect_figure $result amplitude_error_db     $imbalance 0.005
+}
+
+case quadrature_worst_rising {
+    set result [figures quadrature $quadrature --i i --q q_low {*}$window]
+    expect_figure $result quad_error_rising_deg  [expr {1.5 + $offset_shift}] 0.02
+    expect_figure $result quad_error_falling_deg [expr {1.5 - $offset_shift}] 0.02
+    expect_figure $result quad_error_deg         [expr {1.5 + $offset_shift}] 0.02
+}
+
+# The worst edge leads, so the larger magnitude is the smaller value.
+case quadrature_worst_leading {
+    set result [figures quadrature $quadrature --i i --q q_early {*}$window]
+    expect_figure $result quad_error_rising_deg  [expr {-1.5 - $offset_shift}] 0.02
+    expect_figure $result quad_error_falling_deg [expr {-1.5 + $offset_shift}] 0.02
+    expect_figure $result quad_error_deg         [expr {1.5 + $offset_shift}] 0.02
+}
+
+# Against 0.25 V i is the worst at +1.58 dB, against 0.32 V q at -1.48 dB.
+case quadrature_amplitude_worst {
+    set result [figures quadrature $quadrature --i i --q q --nominal 0.25 {*}$window]
+    expect_figure $result amplitude_error_db [expr {20.0 * log10(0.3 / 0.25)}] 0.005
+    expect_figure $result imbalance_db       $imbalance 0.005
+    set result [figures quadrature $quadrature --i i --q q --nominal 0.32 {*}$window]
+    expect_figure $result amplitude_error_db [expr {20.0 * log10(0.32 / 0.27)}] 0.005
+}
+
+# An offset on i moves its own falling crossings later, so q's falling
+# edges lag them by less than 90 deg.
+case quadrature_i_duty {
+    set shift [expr {asin(0.005 / 0.15) * 180.0 / acos(-1.0)}]
+    set result [figures quadrature $quadrature --i i_high --q q_ideal {*}$window]
+    expect_figure $result quad_error_rising_deg  $shift 0.02
+    expect_figure $result quad_error_falling_deg [expr {-$shift}] 0.02
+    expect_figure $result quad_error_deg         $shift 0.02
+}
+
+case quadrature_ideal {
+    set result [figures quadrature $quadrature --i i --q q_ideal {*}$window]
+    expect_figure $result quad_error_deg     0.0 0.01
+    expect_figure $result imbalance_db       0.0 0.001
+    expect_figure $result amplitude_error_db 0.0 0.001
+}
+
+# With i and q swapped, q leads by 90 deg. The window starts late enough
+# for every crossing of q to follow one of i.
+case quadrature_swapped {
+    set result [figures quadrature $quadrature --i q_ideal --q i --start 0.3e-9 --end 2.1e-9]
+    expect_phase $result quad_error_rising_deg  180.0 0.01
+    expect_phase $result quad_error_falling_deg 180.0 0.01
+    expect_figure $result quad_error_deg         180.0 0.01
+}
+
+case quadrature_glitch {
+    expect_failure {quadrature rising window has (rising|falling) crossings of q_glitch .* deg from their mean} \
+        quadrature $quadrature --i i --q q_glitch {*}$window
+}
+
+case quadrature_half_rate {
+    expect_failure {quadrature rising window has 5 rising crossings of q_half in 9 i periods} \
+        quadrature $quadrature --i i --q q_half {*}$window
+}
+
+case quadrature_short_window {
+    expect_failure {quadrature rising window .* holds 1 whole i periods, needs 2} \
+        quadrature $quadrature --i i --q q --start 0.1e-9 --end 0.5e-9
+}
+
+case quadrature_missing_column {
+    expect_failure {no column 'q_p'} quadrature $quadrature --i i --q q_p {*}$window
+}
+
+case quadrature_garbled {
+    expect_failure {line 202: '0.1x7' is not a number} quadrature $quadrature_garbled --i i --q q {*}$window
+}
+
+case quadrature_missing_file {
+    expect_failure {no such file.*no_such_file} \
+        quadrature [file join $quadrature_folder no_such_file.txt] --i i --q q {*}$window
+}
+
+case quadrature_bad_nominal {
+    expect_failure {--nominal must be positive.*usage:} \
+        quadrature $quadrature --i i --q q --nominal 0 {*}$window
+}
+
+case quadrature_missing_end {
+    expect_failure {--end is required} quadrature $quadrature --i i --q q --start 0.1e-9
+}
+
+file delete -force $quadrature_folder
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 

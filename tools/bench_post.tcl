@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# bench_post.tcl  figures of the sweep, rotate and wake benches
+# bench_post.tcl  figures of the rotator's sign-off benches
 # ----------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -148,7 +148,11 @@ switch -- $bench {
         print_figures [measure [concat supply [file join $folder supply.txt] \
             {--ref ref --out out --sum sum --supply supply} $window]]
     }
+    quadrature {
+        set window [read_window [file join $folder quadrature.window]]
+        print_figures [measure [concat quadrature [file join $folder quadrature.txt] {--i iclk --q qclk} $window]]
+    }
     default {
-        fail "usage: bench_post.tcl sweep|rotate|wake|supply"
+        fail "usage: bench_post.tcl sweep|rotate|wake|supply|quadrature"
     }
 }

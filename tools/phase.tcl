@@ -33,6 +33,7 @@ proc phase::usage {} {
         "usage: phase.tcl codes FILE --ref COL --out COL \[--sum COL\] --start T0 --step TS --settle TW \[--codes N\]"
         "       phase.tcl wake FILE --ref COL --out COL \[--sum COL\] --release TR --at TA --settled T1 T2 \[--codes N\]"
         "       phase.tcl supply FILE --ref COL --out COL --sum COL --supply COL --start T0 --step TS --windows N"
+        "       phase.tcl quadrature FILE --i COL --q COL --start T0 --end T1 \[--nominal VPP\]"
     } \n]
 }
 
@@ -177,10 +178,11 @@ proc phase::wrap {degrees} {
 }
 
 # phase of one crossing against the nearest earlier ref crossing
-proc phase::crossing_phase {time ref_crossings period} {
+proc phase::crossing_phase {time ref_crossings period {names {ref out}}} {
     set index [last_at_or_before $ref_crossings $time]
     if {$index < 0} {
-        fail [format "out crosses at %.6g s before the first ref crossing" $time]
+        lassign $names ref_name out_name
+        fail [format "%s crosses at %.6g s before the first %s crossing" $out_name $time $ref_name]
     }
     set offset [expr {fmod($time - [lindex $ref_crossings $index], $period)}]
     return [expr {360.0 * $offset / $period}]
@@ -267,24 +269,30 @@ proc phase::fundamental {times values start end periods} {
 # Window figures
 # ----------------------------------------------------------------------------
 
-# Loads the columns and finds the crossings once for all windows. Extra
-# columns are kept under their names in the dict extra.
+# Crossings of a ref and an out column, found once for all windows. The
+# names stand for the two columns in messages.
+proc phase::record {times ref_values out_values {names {ref out}}} {
+    return [dict create \
+        times         $times \
+        first_time    [lindex $times 0] \
+        last_time     [lindex $times end] \
+        ref_crossings [rising_crossings $times $ref_values] \
+        out_crossings [rising_crossings $times $out_values] \
+        out_falling   [crossings $times $out_values -1] \
+        out           $out_values \
+        sum           {} \
+        names         $names]
+}
+
+# Loads the columns into a record. Extra columns are kept under their names
+# in the dict extra.
 proc phase::load {path ref out sum {extra {}}} {
     set names [list $ref $out]
     if {$sum ne ""} {
         lappend names $sum
     }
     set waves [read_waves $path [concat $names [lmap name $extra {expr {$name in $names ? [continue] : $name}}]]]
-    set times [dict get $waves time]
-    set record [dict create \
-        times         $times \
-        first_time    [lindex $times 0] \
-        last_time     [lindex $times end] \
-        ref_crossings [rising_crossings $times [dict get $waves $ref]] \
-        out_crossings [rising_crossings $times [dict get $waves $out]] \
-        out_falling   [crossings $times [dict get $waves $out] -1] \
-        out           [dict get $waves $out] \
-        sum           {}]
+    set record [record [dict get $waves time] [dict get $waves $ref] [dict get $waves $out]]
     if {$sum ne ""} {
         dict set record sum [dict get $waves $sum]
     }
@@ -295,9 +303,12 @@ proc phase::load {path ref out sum {extra {}}} {
 }
 
 # Phase of out and amplitude of sum over [start, end], which must hold at
-# least minimum whole ref periods.
+# least minimum whole ref periods. whole holds the first and last ref
+# crossing of those periods and their count.
 proc phase::measure {record label start end minimum} {
     variable spread_limit
+    set names [dict get $record names]
+    lassign $names ref_name out_name
     set first_time [dict get $record first_time]
     set last_time [dict get $record last_time]
     if {$end <= $start} {
@@ -316,28 +327,29 @@ proc phase::measure {record label start end minimum} {
     set refs [inside $ref_crossings $start $end]
     set periods [expr {[llength $refs] - 1}]
     if {$periods < $minimum} {
-        fail [format "%s window %.6g to %.6g s holds %d whole ref periods, needs %d" \
-                  $label $start $end [expr {max($periods, 0)}] $minimum]
+        fail [format "%s window %.6g to %.6g s holds %d whole %s periods, needs %d" \
+                  $label $start $end [expr {max($periods, 0)}] $ref_name $minimum]
     }
     set period [expr {([lindex $refs end] - [lindex $refs 0]) / $periods}]
 
     # Falling crossings are referred to the same ref rising crossings, less
     # half a period, so a duty cycle of exactly 50% gives equal phases.
-    set result [dict create period $period]
+    set result [dict create period $period whole [list [lindex $refs 0] [lindex $refs end] $periods]]
     foreach {key edge name shift} {out_crossings rising phase 0.0 out_falling falling phase_falling 180.0} {
         set outs [inside [dict get $record $key] $start $end]
         if {[llength $outs] < $periods || [llength $outs] > $periods + 2} {
-            fail "$label window has [llength $outs] $edge crossings of out in $periods ref periods"
+            fail "$label window has [llength $outs] $edge crossings of $out_name in $periods $ref_name periods"
         }
         set phases {}
         foreach time $outs {
-            lappend phases [expr {[crossing_phase $time $ref_crossings $period] - $shift}]
+            lappend phases [expr {[crossing_phase $time $ref_crossings $period $names] - $shift}]
         }
         set mean [mean_phase $phases]
         foreach phase $phases {
             set distance [expr {abs([wrap [expr {$phase - $mean}]])}]
             if {$distance > $spread_limit} {
-                fail [format "%s window has %s crossings of out %.3g deg from their mean" $label $edge $distance]
+                fail [format "%s window has %s crossings of %s %.3g deg from their mean" \
+                          $label $edge $out_name $distance]
             }
         }
         dict set result $name $mean
@@ -349,7 +361,7 @@ proc phase::measure {record label start end minimum} {
     set last [last_at_or_before $times [lindex $refs end]]
     set swing [lrange [dict get $record out] $first $last]
     if {[llength $swing] < 2} {
-        fail "$label window holds fewer than two samples of out"
+        fail "$label window holds fewer than two samples of $out_name"
     }
     dict set result peak [expr {0.5 * ([tcl::mathfunc::max {*}$swing] - [tcl::mathfunc::min {*}$swing])}]
     if {[llength [dict get $record sum]]} {
@@ -632,6 +644,62 @@ proc phase::supply {path options} {
 }
 
 # ----------------------------------------------------------------------------
+# Quadrature
+# ----------------------------------------------------------------------------
+
+# Quadrature error of q against i on each edge, and the fundamental of both
+# against each other and the nominal swing, as name and value pairs
+proc phase::quadrature {path options} {
+    set nominal [dict get $options nominal]
+    if {$nominal <= 0.0} {
+        usage_error "--nominal must be positive"
+    }
+    set start [dict get $options start]
+    set end   [dict get $options end]
+    set i     [dict get $options i]
+    set q     [dict get $options q]
+    set waves [read_waves $path [list $i $q]]
+    set times [dict get $waves time]
+
+    # Falling edges are measured as the rising edges of the inverted pair, so
+    # that q's falling crossings are referred to i's own falling crossings
+    # and a duty-cycle error of i does not read as a quadrature error.
+    set errors {}
+    foreach {edge sign prefix} {rising 1.0 "" falling -1.0 -} {
+        set record [record $times \
+                        [lmap value [dict get $waves $i] {expr {$sign * $value}}] \
+                        [lmap value [dict get $waves $q] {expr {$sign * $value}}] \
+                        [list $prefix$i $prefix$q]]
+        set window [measure $record "quadrature $edge" $start $end 2]
+        dict set errors $edge [wrap [expr {[dict get $window phase] - 90.0}]]
+        if {$edge eq "rising"} {
+            lassign [dict get $window whole] first last periods
+        }
+    }
+
+    # fundamental over the whole periods of i, peak to peak
+    set amplitudes {}
+    foreach name [list $i $q] {
+        set amplitude [expr {2.0 * [fundamental $times [dict get $waves $name] $first $last $periods]}]
+        if {$amplitude <= 0.0} {
+            fail "$name has no fundamental in the window"
+        }
+        lappend amplitudes $amplitude
+    }
+    lassign $amplitudes amplitude_i amplitude_q
+    set amplitude_errors [lmap amplitude $amplitudes {expr {abs(20.0 * log10($amplitude / $nominal))}}]
+
+    return [list \
+        quad_error_deg         [tcl::mathfunc::max {*}[lmap error [dict values $errors] {expr {abs($error)}}]] \
+        quad_error_rising_deg  [dict get $errors rising] \
+        quad_error_falling_deg [dict get $errors falling] \
+        amplitude_i_mv         [expr {1e3 * $amplitude_i}] \
+        amplitude_q_mv         [expr {1e3 * $amplitude_q}] \
+        imbalance_db           [expr {abs(20.0 * log10($amplitude_q / $amplitude_i))}] \
+        amplitude_error_db     [tcl::mathfunc::max {*}$amplitude_errors]]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -692,6 +760,11 @@ proc phase::run {arguments} {
             set defaults {ref required out required sum required supply required codes 32
                           start required step required windows required}
             return [supply $path [parse_options $arguments $table $defaults]]
+        }
+        quadrature {
+            set table {i {1 name} q {1 name} start {1 number} end {1 number} nominal {1 number}}
+            set defaults {i required q required start required end required nominal 0.3}
+            return [quadrature $path [parse_options $arguments $table $defaults]]
         }
         default {
             usage_error "unknown mode '$mode'"
