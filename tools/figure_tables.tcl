@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# figure_tables.tcl  datasheet tables of power, wake, output and jitter
+# figure_tables.tcl  datasheet tables from the sign-off run folders
 # ----------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -40,7 +40,7 @@ proc tables::value {values row where} {
 proc tables::samples {run bench} {
     set found {}
     foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $run $bench] -type d *_sample_*]] {
-        if {[regexp {/(\w+)_sample_(\d+)$} $folder -> corner sample]} {
+        if {[regexp {/([^/]+)_sample_(\d+)$} $folder -> corner sample]} {
             lappend found $corner $sample $folder
         }
     }
@@ -196,10 +196,72 @@ proc tables::jitter {run output {run_name ""}} {
     write $output "$run (noise bench)" $rows $run_name
 }
 
+# ----------------------------------------------------------------------------
+# Quadrature generator and rotator_pq
+# ----------------------------------------------------------------------------
+
+# frequency runs of the quadrature bench at one corner, as {label folder},
+# lowest frequency first
+proc tables::frequency_runs {run corner} {
+    set found {}
+    foreach folder [glob -nocomplain -directory [file join $run quadrature] -type d ${corner}_freq_*] {
+        if {[regexp {_freq_([0-9.]+)g$} $folder -> ghz]} {
+            lappend found [list $ghz $folder]
+        }
+    }
+    if {![llength $found]} {
+        fail "$run: no frequency runs of the quadrature bench at $corner"
+    }
+    return [join [lsort -real -index 0 $found]]
+}
+
+proc tables::quadrature {run output} {
+    variable corners
+    set rows [list {Corner Frequency {Quadrature error, rising / falling} Imbalance {Amplitude, I / Q} {Common mode}}]
+    foreach corner $corners {
+        foreach {ghz folder} [frequency_runs $run $corner] {
+            set post [file join $folder post.log]
+            set log [file join $folder run.log]
+            lappend rows [list $corner "$ghz GHz" \
+                [format "%+.2f / %+.2f deg" [log_figure $post quad_error_rising_deg] [log_figure $post quad_error_falling_deg]] \
+                "[results::figure [log_figure $post imbalance_db]] dB" \
+                [format "%.0f / %.0f mV" [log_figure $post amplitude_i_mv] [log_figure $post amplitude_q_mv]] \
+                [format "vdd - %.0f mV" [log_figure $log cm_below_vdd_mv]]]
+        }
+    }
+    set errors [lsort -real -index 0 [lmap {corner sample folder} [samples $run quadrature] {
+        list [log_figure [file join $folder post.log] quad_error_deg] $sample
+    }]]
+    if {[llength $errors]} {
+        lappend rows [list "slow, [llength $errors] samples" "5 GHz" \
+            "[results::figure [lindex $errors end 0]] deg worst (sample [lindex $errors end 1])" "" "" ""]
+    }
+    write $output "$run (quadrature bench)" $rows
+}
+
+proc tables::pq {run output} {
+    variable corners
+    set values [results::read_values [file join $run values.csv]]
+    set rows [list {Corner {DNL, rising / falling} INL {Amplitude spread} {Weakest output} {Duty-cycle error}
+                    {Phase at 50 ns} {Output at 90%} {Supply current}}]
+    foreach corner $corners {
+        lappend rows [list $corner \
+            "[results::figure [value $values dnl_pq $corner]] / [results::figure [value $values dnl_falling_pq $corner]] LSB" \
+            "[results::figure [value $values inl_pq $corner]] LSB" \
+            "[results::figure [value $values amplitude_spread_pq $corner]] dB" \
+            "[results::figure [value $values output_swing_pq $corner]] V" \
+            "[results::figure [value $values duty_error_pq $corner]] deg" \
+            "[results::figure [value $values wake_phase_pq $corner]] LSB" \
+            "[results::figure [value $values output_wake_pq $corner]] ns" \
+            "[results::figure [log_figure [file join $run sweep_pq $corner run.log] supply_current_ma]] mA"]
+    }
+    write $output "$run (sweep_pq and wake_pq benches)" $rows
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake duty output jitter statistics}
+    if {[llength $::argv] ni {3 4} || [lindex $::argv 0] ni {power wake duty output jitter statistics quadrature pq}
         || [llength $::argv] == 4 && [lindex $::argv 0] ni {jitter statistics}} {
-        puts stderr "usage: figure_tables.tcl power|wake|duty|output RUN_FOLDER OUTPUT.rst"
+        puts stderr "usage: figure_tables.tcl power|wake|duty|output|quadrature|pq RUN_FOLDER OUTPUT.rst"
         puts stderr "       figure_tables.tcl jitter|statistics RUN_FOLDER OUTPUT.rst \[RUN_NAME\]"
         exit 2
     }

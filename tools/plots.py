@@ -174,6 +174,42 @@ def wake_plot(run, output):
     save(figure, output)
 
 
+def quadrature_plot(run, output):
+    figure, (error, amplitude) = plt.subplots(1, 2, figsize=(8.0, 3.2))
+    for corner in CORNERS:
+        runs = []
+        for folder in glob.glob(os.path.join(run, "quadrature", corner + "_freq_*")):
+            match = re.search(r"_freq_([0-9.]+)g$", folder)
+            if match:
+                runs.append((float(match.group(1)), figures(os.path.join(folder, "post.log"))))
+        if not runs:
+            fail("%s: no frequency runs of the quadrature bench at %s" % (run, corner))
+        runs.sort()
+        ghz = [point for point, _ in runs]
+        error.plot(ghz, [values["quad_error_rising_deg"] for _, values in runs], marker="o", markersize=3,
+                   color=COLORS[corner], label=corner + ", rising")
+        error.plot(ghz, [values["quad_error_falling_deg"] for _, values in runs], marker="s", markersize=3,
+                   color=COLORS[corner], linestyle="--", label=corner + ", falling")
+        amplitude.plot(ghz, [values["amplitude_i_mv"] for _, values in runs], marker="o", markersize=3,
+                       color=COLORS[corner], label=corner + ", I")
+        amplitude.plot(ghz, [values["amplitude_q_mv"] for _, values in runs], marker="s", markersize=3,
+                       color=COLORS[corner], linestyle="--", label=corner + ", Q")
+    for bound in (-1.0, 1.0):
+        error.axhline(bound, color="grey", linestyle=":", linewidth=0.8)
+    for bound in (300.0 * 10 ** (-1.0 / 20), 300.0 * 10 ** (1.0 / 20)):
+        amplitude.axhline(bound, color="grey", linestyle=":", linewidth=0.8)
+    error.set_ylabel("quadrature error (deg)")
+    amplitude.set_ylabel("amplitude (mV peak-to-peak)")
+    for axes in (error, amplitude):
+        axes.set_xlabel("clock frequency (GHz)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6, ncol=2)
+    error.set_title("Q lag less 90 degrees at the rotator inputs", fontsize=9)
+    amplitude.set_title("I and Q at the rotator inputs", fontsize=9)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    save(figure, output)
+
+
 def main(arguments):
     if len(arguments) != 2:
         fail("usage: plots.py RUN_FOLDER DOC_FOLDER")
@@ -181,6 +217,7 @@ def main(arguments):
     phase_plot(run, os.path.join(doc, "phase_error.png"))
     amplitude_plot(run, os.path.join(doc, "amplitude.png"))
     wake_plot(run, os.path.join(doc, "wake.png"))
+    quadrature_plot(run, os.path.join(doc, "quadrature.png"))
 
 
 if __name__ == "__main__":

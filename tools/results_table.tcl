@@ -42,9 +42,34 @@ proc results::read_text {path} {
 # Configuration
 # ----------------------------------------------------------------------------
 
+# Items of a one-line list or inline table, split at the commas that stand
+# outside quotes and brackets
+proc results::split_items {text} {
+    set items {}
+    set item ""
+    set depth 0
+    set quoted 0
+    foreach character [split $text ""] {
+        if {$character eq "\"" } {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $character in {[ \{}} {
+            incr depth
+        } elseif {!$quoted && $character in {] \}}} {
+            incr depth -1
+        } elseif {!$quoted && $depth == 0 && $character eq ","} {
+            lappend items $item
+            set item ""
+            continue
+        }
+        append item $character
+    }
+    lappend items $item
+    return $items
+}
+
 # One TOML value of the forms the configurations use: a string, a number,
 # a boolean, a one-line list of strings or a one-line inline table of such
-# values, which comes back as a dict.
+# values and lists, which comes back as a dict.
 proc results::toml_value {text where} {
     variable number_pattern
     set text [string trim $text]
@@ -53,7 +78,7 @@ proc results::toml_value {text where} {
     }
     if {[regexp {^\{(.*)\}$} $text -> inner]} {
         set table {}
-        foreach item [split $inner ,] {
+        foreach item [split_items $inner] {
             if {![regexp {^\s*(\w+)\s*=\s*(.+)$} $item -> key value]} {
                 fail "$where: cannot read the inline table entry '[string trim $item]'"
             }
@@ -66,7 +91,7 @@ proc results::toml_value {text where} {
     }
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
         set items {}
-        foreach item [split $inner ,] {
+        foreach item [split_items $inner] {
             if {[string trim $item] eq ""} {
                 continue
             }
@@ -355,6 +380,7 @@ proc results::table {config_path values_path output} {
 
         dict set spec samples_of_row [expr {[dict exists $spec samples] ? [dict get $spec samples] : ""}]
         set cells [dict create typ "" slow "" fast "" sample ""]
+        set corner_worst [dict create typ "" slow "" fast ""]
         set worst ""
         set worst_sample ""
         if {[dict exists $values $name]} {
@@ -364,11 +390,21 @@ proc results::table {config_path values_path output} {
                         set worst_sample $value
                         dict set cells sample "[figure $value] ($corner $sample)"
                     }
-                } elseif {[dict exists $cells $where]} {
-                    dict set cells $where [figure $value]
-                } elseif {[regexp {^(\w+) (\w+=\S+(?: \w+=\S+)*)$} $where -> corner conditions]
-                          && [dict exists $cells $corner]} {
-                    dict set cells $corner "[figure $value] ($conditions)"
+                } elseif {[dict exists $corner_worst $where]
+                          || [regexp {^(\w+) (\w+=\S+(?: \w+=\S+)*)$} $where -> corner conditions]
+                          && [dict exists $corner_worst $corner]} {
+                    # a corner run at several conditions shows its worst
+                    if {[dict exists $corner_worst $where]} {
+                        set corner $where
+                        set conditions ""
+                    }
+                    if {[worse $bound $value [dict get $corner_worst $corner]]} {
+                        dict set corner_worst $corner $value
+                        dict set cells $corner [figure $value]
+                        if {$conditions ne ""} {
+                            dict append cells $corner " ($conditions)"
+                        }
+                    }
                 } else {
                     fail "$values_path: row $name at unknown corner '$where'"
                 }

@@ -54,3 +54,11 @@ min     = 0.2
 unit    = "V"
 corners = ["slow"]
 at      = {temp = 105}
+
+# three frequencies at each corner, the worst in the middle one at slow
+[[spec]]
+name   = "quadrature"
+figure = "ref.quad_error_deg"
+max    = 1.0
+unit   = "deg"
+at     = {freq = ["4.5g", "5g", "5.5g"]}
