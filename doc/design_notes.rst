@@ -892,6 +892,36 @@ Each failure below was met on the way, with its cause and the fix.
     slow from 150 to 180 ps. The synchronizer's last stage is a dfrbpq_2
     (130 ps). A dfrbp_2, whose Q is slower, gave 32 release failures at
     slow.
+70. One CML post-amplifier a phase behind the polyphase filter gave at most
+    1.7 at 5 GHz (24 um pair, 2 mA) or 2.4 (96 um pair, 3 mA), whose gates
+    then loaded the filter's last stage with 185 fF. The generator runs a
+    chain of small AC-coupled stages a phase, each with a gain of 1.2 to
+    1.9 at 5 GHz.
+71. Post-amplifier gates held at the filter's DC level (vdd - 0.1 V) left
+    the tails under 0.1 V above vdss at slow, and at fast the drains went
+    into triode at the swing peak. Every stage is AC-coupled and its gates
+    return to a replica gbias, which puts the pair sources near 0.25 V at
+    slow and 0.45 V at fast.
+72. Dense pairs (about 0.3 V of overdrive) gave a gm/Id of about 7 and stage
+    gains of 1.3 and 0.85. The pairs run at lower current density into 1 to
+    2.4 kohm loads.
+73. A source follower as the generator's output stage gave 0.62, from body
+    effect and the 80 fF of rotator gate and wire. It was dropped.
+74. Tail units of 8 um by 0.5 um put 4 pF on iquad, which the 49 uA line
+    took 28 ns to charge at slow. The units are 4 um by 0.25 um, with the
+    same vdss, and a start-up kick lifts the line at release.
+75. Foot switches of 2 um a unit leaked 0.39 uA at fast. They are 1.25 um a
+    unit, minimum length.
+76. The generator bench first read its window 2 ns after the clock started.
+    The sine switched on at time zero leaves a DC tail in the 2 to 4 ns
+    couplings, which read as rising and falling errors of plus and minus
+    5.6 degrees at typ and 7.7 at slow. The bench settles 20 ns, where the
+    two edges agree within 0.5 degree.
+77. The first sweep of rotator_pq started its codes 2 ns after the clock, as
+    the rotator's sweep does, and code 0 still carried the same DC tail:
+    0.59 LSB of DNL at the step from code 0 and 7.6 degrees of duty-cycle
+    error at code 0 (typ). The sweep of rotator_pq starts its codes 20 ns
+    after the clock.
 
 13 Model and tracking loop
 ==========================
@@ -1538,3 +1568,111 @@ the row had no figure (scratch runs of a patched copy).
 The supply bench (``make supply``) ramps vdd by 100 mV over 100 ns at code 0
 and fits the output delay and the summing-node amplitude against the supply
 over nine 10 ns windows.
+
+17 Quadrature generator and rotator_pq
+======================================
+
+rotator_quadrature makes the rotator's I and Q clocks from one differential
+clock. A three-stage RC polyphase filter of rppd and cap_cmim is driven from
+the 50 ohm source; every resistor and capacitor is its own instance. Its
+stage resistors rise from 323 to 512 and 794 ohm, so each stage loads the one
+before it lightly, and the notches sit near 3.8, 3.6 and 6.3 GHz at typ
+(the last one lower with the first amplifier's gates), which covers omega R C
+of 0.74 to 1.32 with the network loaded. The filter passes about 0.4 of the
+open-circuit drive, and about 3.3 dB of its loss is the 50 ohm source. Four
+AC-coupled CML stages a phase follow: an 8 um pair on 9 tail units into
+2.4 kohm, two 12 um pairs on 14 units into 1.54 and 1.29 kohm, and a 24 um
+pair on 20 units into 650 ohm, each unit 4 um by 0.25 um at 49 uA on a
+1.25 um minimum-length foot switch. Every stage's gates return through
+10 kohm to gbias, which a replica sets one pair Vgs above the drop of the
+line current across an rppd, so the pair sources sit near 0.25 V at slow and
+0.45 V at fast whatever the pairs' Vgs. A 1 pF coupling drives each rotator
+clock pin, biased through 2 kohm from cmref, which two units hold 0.1 V
+below vdd through 800 ohm.
+
+The line iquad is a fourth branch of the rotator's bias, four cascoded PMOS
+units of the replica current, which leaves the bias as a current into the
+generator's diode. rotator ties iquad to vdd, where the branch has no
+voltage across it and draws nothing, so the rotator's own rows and current
+are unchanged. A start-up kick lifts the line at release, and gbias is held
+at vdd until the kick has ended, so the stage gates, which the falling
+drains kick down at release, recharge from vdd and not through the replica.
+Without the hold the generator's amplitude at slow took about 40 ns to come
+within 1 dB of its final value, with it about 15 ns.
+
+The amplitude window of quadrature_amplitude (267 to 337 mV peak-to-peak,
+within 1 dB of 300 mV) was not reached within the 6 mA budget. The table
+gives the three recorded attempts, each over typ, slow and fast at 4.5, 5.0
+and 5.5 GHz (scratch runs of the quadrature bench deck with gear at 5 ps,
+which reads about 2% low; the CI figures are in the datasheet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Amplitude at the rotator's pins
+   * - 1
+     - three stages a phase (0.88, 0.88 and 0.98 mA into 1.2 k, 1 k and
+       650 ohm), 5.56 mA at typ
+     - 190 to 331 mV; 2.8 dB lower at 5.5 than at 4.5 GHz, 2.4 dB lower at
+       fast than at slow
+   * - 2
+     - four stages a phase, the first pair halved to 8 um (+1.7 dB at the
+       filter), 5.66 mA
+     - 215 to 418 mV, centred on 300 mV but 5.8 dB wide
+   * - 3
+     - five stages ending in a 230 ohm limiter; capacitive degeneration
+       against the tilt; the spare 0.4 mA in the last stage; a 32 um last
+       pair; a 450 ohm last load
+     - 119 to 247 mV with the limiter, whose own gain is 0.5; degeneration
+       took 2.1 dB of gain for 0.3 dB of tilt; the others moved both ends
+       together
+
+Each CML stage gives 1.2 to 1.9 at 5 GHz into the next stage's gates, at
+any size, because its gm grows with the gate capacitance that loads the
+stage before it, so gain comes only from more stages, and each stage tilts
+about 0.9 dB from 4.5 to 5.5 GHz. The chain tilts 3 to 4 dB against the
+2 dB window. The corners spread it further: with every current following
+the rppd loads, gm R follows gm/Id, which falls with temperature, so the
+small-signal output is 0.9 dB above typ at slow and 1.4 dB below at fast. A
+pair only compresses above about 0.3 V peak differential, and a limiter that
+holds the window at fast and 5.5 GHz needs 500 to 600 mV peak-to-peak at its
+input, about 8 dB more than the chain gives there: two more full stages a
+phase, about 9 to 10 mA in all. quadrature_amplitude therefore carries
+out_of_reach and stays printed as unmet. The rotator's rows hold with that
+spread: the sweep of rotator_pq gives the rotator's own DNL and duty-cycle
+error at every corner, and ``make swing90`` (below) shows the margin that a
+lower input leaves.
+
+Two faults of the benches, not of the circuit, were found in front of the
+rotator. The couplings forget the sine's switch-on at time zero only after
+some 20 ns, so the quadrature bench settles 20 ns and the sweep of rotator_pq
+starts its codes 20 ns after the clock. And gear integration at 10 ps left a
+few mV of error in the chain's couplings at the same clock phase every code:
+the sweep of rotator_pq read 7.5 degrees of duty-cycle error and 0.44 LSB of
+DNL at typ (12.2 degrees and 0.71 LSB at slow). The offset fell from 2.6 mV
+at 10 ps to 0.4 mV at 5 ps and 0.14 mV at 2.5 ps, and did not move when the
+generator's bias, gbias, cmref and pd were made ideal in scratch runs, so it
+is integration error. Trapezoidal integration at 5 ps gave 0.13 degrees and
+0.301 LSB at typ (gear at 2.5 ps 0.11 degrees and 0.30 LSB) at 139 s of CPU
+against 402 s, so the sweep of rotator_pq and the quadrature bench run
+trapezoidal at 5 ps. Gear at 10 ps also took 8% off the generator's output
+amplitude (2% at 5 ps). A faster output coupling was tried against the same
+symptom before its cause was known: 500 ohm returns (0.54 ns) still gave
+5.7 degrees for 1.8 dB less amplitude, and 0.5 pF with 1 kohm 6.2 degrees
+for 0.9 dB less, so the 1 pF and 2 kohm coupling stays.
+
+The F5 case was checked on the landed rotator with ``make swing90``: the
+sweep bench at slow in 16 samples with the I and Q clocks at 90 mV
+peak-to-peak, about what a passive filter alone would leave. The AC-coupled
+output chain holds DNL inside 0.5 LSB, where the first cut reached 0.95 LSB,
+but the duty-cycle error of 15 of the 16 samples passes 3.6 degrees.
+
+.. include:: swing90_table.rst
+
+The planted fault quadrature_stage2_wrong_phase ties xc2ip, the second
+stage's capacitor into the I-positive node, to the I-negative node of the
+first stage in place of the Q-positive one. At typ and 5 GHz the scratch deck
+read -2.33 and -1.90 degrees on the two edges and 0.34 dB of imbalance
+against 0.16 and 0.43 degrees without it.

@@ -580,8 +580,10 @@ the plan.
      - The quadrature generator is its own block with its own current and
        gain that restores 300 mV peak-to-peak at the rotator's inputs; the
        rotator keeps its 10 mA.
-     - not built yet: the generator and its bench come next, and
-       signoff/pending lists them
+     - the quadrature bench at 4.5, 5.0 and 5.5 GHz at every corner and in
+       16 samples at slow (rows quadrature_error, quadrature_imbalance,
+       quadrature_amplitude, quadrature_error_mismatch and
+       quadrature_current of the CI sign-off run)
    * - F5
      - The core is not linear in its input amplitude with mismatch: at 0.3
        of today's gate swing the offset term reaches 0.31 to 0.54 LSB. A
@@ -590,5 +592,116 @@ the plan.
      - major
      - The generator restores the full amplitude at the rotator's inputs,
        and that amplitude becomes a row.
-     - not built yet: the generator's amplitude row and the sweep at
-       90 mV peak-to-peak come with the generator
+     - ``make swing90``, run once on the landed rotator (16 samples at
+       slow, clocks at 90 mV peak-to-peak): rising-edge DNL 0.376 LSB mean
+       and 0.462 LSB worst (sample 9), falling 0.446 LSB worst, duty-cycle
+       error 3.3 to 10.9 degrees with 15 of 16 samples over 3.6 (at full
+       swing 0.382 LSB, 0.363 LSB and 1.4 to 4.6 degrees). The AC-coupled
+       output chain keeps DNL inside 0.5 LSB, unlike the first cut, but the
+       duty-cycle error grows about threefold. The generator's amplitude is
+       held by quadrature_amplitude
+
+7 Review of the quadrature generator's plan
+===========================================
+
+The plan's concrete form of the quadrature generator (a three-stage polyphase
+filter from the 50 ohm source, one CML post-amplifier a phase, an AC
+coupling into the rotator's gates from a common-mode node 0.1 V below vdd, a
+fourth bias branch that leaves the bias as a current, rotator_pq and its
+rows and benches) was reviewed before design work from the specification and
+that plan alone, with single-cell kit runs at the worst corners. Q1 to Q9 are
+its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - One post-amplifier a phase cannot give 3.3 at 5 GHz into the rotator's
+       gates: the best pair found (120 um, 2.8 mA, 300 ohm) gave 2.27 at
+       typ, and the 0.5 pF coupling into 58 fF costs another 0.95 dB.
+     - blocker
+     - Each phase runs a chain of small AC-coupled CML stages, each with a
+       gain of 1.2 to 1.9 at 5 GHz (design notes, section 17).
+     - quadrature_amplitude at every corner and frequency
+   * - Q2
+     - The filter passes 0.28 to 0.32 of the source only into small gates;
+       with an 80 um pair it passes 0.16 to 0.19, so the chain gave 84 to
+       180 mV peak-to-peak at the rotator's gates.
+     - blocker
+     - The filter sees only the first stage's small pair through a 300 fF
+       coupling, and the first pair was halved to 8 um, which raised the
+       filter's output by 1.7 dB.
+     - quadrature_amplitude
+   * - Q3
+     - A linear chain cannot hold 1 dB: the post-amplifier's gain fell from
+       2.50 at slow to 1.76 at fast and 0.55 dB more from 4.5 to 5.5 GHz,
+       about 3.3 dB against a window of 2 dB.
+     - blocker
+     - Not fixed. Three recorded attempts (three, four and five stages, a
+       limiting last stage, degeneration against the tilt) left 4.8 to
+       5.8 dB of spread; a limiter that holds 1 dB needs about 9 to 10 mA
+       against the 6 mA budget (design notes, section 17). The row carries
+       out_of_reach and stays printed as unmet.
+     - quadrature_amplitude, printed as unmet with its best figure
+   * - Q4
+     - With its gates DC-coupled at vdd - 0.1 V and a 0.47 V load drop, the
+       post-amplifier's pair leaves saturation at fast (Vds about 0.12 V at
+       the swing peak against vdss 0.22 V).
+     - major
+     - Every stage is AC-coupled and its gates return to a replica gbias
+       that holds the pair sources near 0.25 V at slow and 0.45 V at fast.
+     - quadrature rows at fast; the pairs' gate-drain voltage at the swing
+       peak at fast (design notes, section 17)
+   * - Q5
+     - The tails sat 0.24 to 0.32 V up at slow against the 0.35 to 0.41 V
+       that vdss, the foot switch and 0.1 V of margin need.
+     - major
+     - The replica gbias sets the pair sources; tail units of 4 um by
+       0.25 um on minimum-length foot switches keep 100 mV or more above
+       vdss at slow.
+     - quadrature rows at slow; operating points (design notes, section 17)
+   * - Q6
+     - The plan's benches would take CI to 174 to 180 CPU-minutes against
+       150.
+     - blocker
+     - The array's own configuration replaces its three-corner sweep with
+       an AC bench of its code weights (129 s of CPU for the whole
+       configuration), and CI's time was measured, not estimated.
+     - CI's wall and CPU time, recorded in the design notes, section 3
+   * - Q7
+     - rotator_pq carries no mismatch DNL, model agreement or current row,
+       and draws about 15.5 mA at typ against the specification's 10 mA.
+     - major
+     - As the plan sets it: the rotator's mismatch is judged by its own
+       sweep and the generator's by its 16 samples, the model is the
+       rotator's, and the 10 mA row is the rotator's. rotator_pq's current
+       with the logic counted is recorded in the datasheet, and the
+       generator has its own 6 mA row.
+     - quadrature_current; the datasheet's rotator_pq section
+   * - Q8
+     - The power-down margin is thin: two post-amplifier stacks leak 0.13 uA
+       and a common-mode sink on a bare 8 um by 0.5 um mirror 0.25 uA at
+       fast, 4.82 uA in all, and wider feet would pass 5 uA.
+     - minor
+     - Every tail and the common-mode sink stand on minimum-length foot
+       switches of 1.25 um a unit; the generator leaks about 0.2 uA at fast.
+     - powerdown_current_pq at fast
+   * - Q9
+     - With real loads three stages with poles at 6.4, 5.0 and 3.94 GHz
+       leave 1.05 degrees at slow, 5.5 GHz.
+     - minor
+     - The poles are placed on the loaded network (notches near 3.8, 3.6
+       and 6.3 GHz at typ with the first stage's gates).
+     - quadrature_error at every corner and frequency
+
+Cases checked and found to hold: omega R C spans 0.740 to 1.318 over the
+locked corners and 4.5 to 5.5 GHz; the symmetric network leaves no
+imbalance without mismatch; the gates' common mode recovers within a few mV
+by 50 ns after release; the rotator's input buffers leak no more with their
+gates at vdd in power-down; the iquad branch leaks 3 nA while clamped.

@@ -20,6 +20,12 @@ the load resistors. The code logic on sg13g2_stdcell registers the code at 625 M
 controls again, so every control changes on one edge. The array is drawn (layout/rotator_array.tcl, Magic), and every
 other block is a schematic.
 
+The project has two top levels. `rotator` (spice/rotator.spice) takes I and Q clocks. `rotator_pq`
+(spice/rotator_pq.spice) takes one differential clock and makes I and Q in its own quadrature generator,
+`rotator_quadrature`: a three-stage polyphase filter of rppd and cap_cmim, then a chain of AC-coupled CML stages a phase
+that restores the amplitude that the filter loses, into the rotator's clock pins. The generator's tails come from a
+line of the rotator's bias that leaves it as a current (iquad), and `rotator` ties that line to vdd.
+
 ```
  clk_i_p/n --> [input buffer I] --+--> +I, -I groups --+
                                   |                    +--> summing node =||=> [pre-amplifier] =||=> [output stage] --> out_p/n
@@ -111,6 +117,14 @@ The macro has the ports below.
 
 Code k lags code 0 by k x 11.25 degrees. Phase is that of out_p - out_n referred to clk_i_p - clk_i_n.
 
+rotator_pq has the same ports, with one clock pair in place of the I and Q pairs.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | input | 4.5 to 5.5 GHz clock, 300 mV peak-to-peak differential, common mode vdd - 0.10 V, from 50 ohm |
+
+The phase of rotator_pq is that of out_p - out_n referred to clk_p - clk_n.
+
 ## 4 Use
 
 The sign-off tool `signoff` is needed to run the benches and the sign-off. It is installed on the project's
@@ -137,6 +151,9 @@ datasheet.
 
 | Target | What it does |
 |---|---|
+| `make quadrature` | the quadrature generator into the rotator core at typ, at 4.5, 5.0 and 5.5 GHz |
+| `make sweep-pq` | rotator_pq through all 32 codes at typ |
+| `make swing90` | sweep bench in 16 samples at slow with the I and Q clocks at 90 mV peak-to-peak |
 | `make tracking` | fits the model at typ and runs it in a bang-bang loop, 100 ppm offset and fixed phase |
 | `make mismatch64` | sweep bench in 64 fixed-seed samples at slow, and the datasheet's statistics table |
 | `make supply` | output delay and summing-node amplitude along a slow vdd ramp at typ |
@@ -152,7 +169,7 @@ The repository holds the views below.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, the top level (rotator.spice) and the d_cosim view of the logic |
+| spice/ | one hand-written subcircuit a block, the two top levels (rotator.spice, rotator_pq.spice) and the d_cosim view of the logic |
 | layout/ | the array's Magic Tcl script and its KLayout helpers |
 | rtl/ | code logic and control drivers in SystemVerilog, their wrapper for the flow, and the d_cosim wrapper |
 | model/ | the Verilog-A model |
