@@ -302,16 +302,22 @@ proc results::figure {value} {
 }
 
 # A figure in every mismatch sample that the run folders hold, from the
-# post-processing log of each sample's run.
+# deck's log or the post-processing log of each sample's run.
 proc results::sample_figures {run_folder figure} {
     lassign [split $figure .] bench name
     set found {}
-    foreach path [lsort -dictionary [glob -nocomplain -directory [file join $run_folder $bench] *_sample_*/post.log]] {
-        if {![regexp {/(\w+)_sample_(\d+)/post.log$} $path -> corner sample]} {
+    foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $run_folder $bench] -type d *_sample_*]] {
+        if {![regexp {/(\w+?)(?:_\w+_[^/]+)?_sample_(\d+)$} $folder -> corner sample]} {
             continue
         }
-        if {![regexp -line "^$name = (\\S+)\$" [read_text $path] -> value] || ![string is double -strict $value]} {
-            fail "$path: no figure $name"
+        set text ""
+        foreach log {run.log post.log} {
+            if {[file exists [file join $folder $log]]} {
+                append text [read_text [file join $folder $log]] \n
+            }
+        }
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+            fail "$folder: no figure $name"
         }
         lappend found $corner $sample $value
     }
@@ -385,7 +391,7 @@ proc results::table {config_path values_path output} {
         set worst_sample ""
         if {[dict exists $values $name]} {
             foreach {where value} [dict get $values $name] {
-                if {[regexp {^(\w+) sample (\d+)$} $where -> corner sample]} {
+                if {[regexp {^(\w+)(?: \w+=\S+)* sample (\d+)$} $where -> corner sample]} {
                     if {[worse $bound $value $worst_sample]} {
                         set worst_sample $value
                         dict set cells sample "[figure $value] ($corner $sample)"
