@@ -27,6 +27,9 @@ The summing node is AC-coupled into the output buffer, so the DC that the
 unit pairs' offsets put on it does not move the output crossings. All errors
 are untrimmed.
 
+A second top level, rotator_pq, takes one differential clock in place of the
+I and Q clocks and makes them in its own quadrature generator (section 13).
+
 2 Function and block diagram
 ============================
 
@@ -236,8 +239,9 @@ macro are recorded in the design notes (sections 9 and 16). The output
 therefore does not limit and carries the summing node's amplitude pattern.
 The table gives the output swing and the duty-cycle error of the sweep bench
 at each corner and over the mismatch samples, from the CI sign-off run with
-the extracted array. One of the 16 samples keeps 4.6 degrees of duty-cycle
-error, and that row stands in signoff/pending.
+the extracted array. The 16 samples of this run are new draws (section 13),
+and none keeps more than 3.6 degrees of duty-cycle error. The earlier draw
+had one sample at 4.6 degrees, as had 1 of the 64 samples below.
 
 .. include:: output_table.rst
 
@@ -403,7 +407,87 @@ logic_timed_slow and logic_timed_fast) and counts the loads on code_clk
 (row clock_stop_alone). The logic's current in active use is part of the
 power table.
 
-13 Views
+13 Quadrature generator and rotator_pq
+======================================
+
+rotator_pq holds the rotator and a quadrature generator, rotator_quadrature,
+which makes the I and Q clocks from one differential clock, as a receiver
+that distributes one 5 GHz clock to its lanes needs. The generator is a
+three-stage RC polyphase filter of rppd and cap_cmim, driven from the 50 ohm
+source, followed by a chain of four AC-coupled CML stages a phase that
+restore the amplitude that the filter loses, and a 1 pF coupling into the
+rotator's
+clock pins. Each node of the filter takes a resistor from the same phase and
+a capacitor from the phase before it, so Q leaves the filter 90 degrees
+behind I. The stage poles are staggered over omega R C of 0.74 to 1.32,
+which the rppd and cap_cmim corners give with 4.5 to 5.5 GHz, and placed on
+the loaded network. Every resistor and capacitor of the filter is its own
+instance and matched across the four phases, because their mismatch is the
+quadrature error.
+
+The generator's tails come from a line of the rotator's bias, four mirror
+units (about 49 uA at typ) that leave the bias as a current, iquad, into the
+generator's own diode. Every current therefore follows the rppd loads, as in
+the rotator. rotator alone ties iquad to vdd, where the branch draws
+nothing. pd clamps the diode line and opens a minimum-length foot switch
+below every tail.
+
+rotator_pq has the ports of the rotator with one clock pair in place of the
+I and Q pairs.
+
+=================  =========  ===================================================================
+Port               Direction  Description
+=================  =========  ===================================================================
+clk_p, clk_n       input      4.5 to 5.5 GHz clock, 300 mV peak-to-peak differential, common
+                              mode vdd - 0.10 V, from 50 ohm per side
+=================  =========  ===================================================================
+
+The quadrature bench drives the generator from 50 ohm at one frequency a
+run, loaded by the whole rotator core at code 0, and reads the differential
+I and Q at the rotator's clock pins over eight periods after a 20 ns settle:
+the quadrature error as the lag of Q's rising (falling) zero crossings behind
+I's, less 90 degrees, the peak-to-peak of each fundamental, and their ratio.
+The table gives every corner and frequency of the CI sign-off run, with the
+worst of the 16 mismatch samples at slow, 5 GHz (schematic generator,
+extracted array in the load).
+
+.. include:: quadrature_table.rst
+
+.. figure:: quadrature.png
+
+   Quadrature error of both edges and amplitude of I and Q at the rotator's
+   clock pins against frequency at typ, slow and fast. Quadrature bench of the
+   CI sign-off run. Made by ``make plots``.
+
+The amplitude at the rotator's pins spreads over 221 to 423 mV
+peak-to-peak, slow and 4.5 GHz highest and fast and 5.5 GHz lowest, against
+the 267 to 337 mV of quadrature_amplitude. Each CML stage gives 1.2 to 1.9 at
+5 GHz into the next stage's gates whatever its size and tilts about 0.9 dB
+over the band, and gm R follows gm/Id over temperature, so a chain within the
+generator's 6 mA does not hold 1 dB. The row carries out_of_reach with three
+recorded attempts (design notes, section 17) and stays printed as unmet. The
+quadrature error and the imbalance are met with 0.6 degree and 0.245 dB of
+margin.
+
+rotator_pq is judged by its own sweep through the 32 codes (sweep_pq, the
+codes from 20 ns after the clock starts, phase referred to clk_p - clk_n),
+its wake (wake_pq) and its power-down current (powerdown_pq), each the
+rotator's bench with one clock in place of two. The rotator's mismatch stays
+judged by its own sweep and the generator's by its 16 samples. The table
+gives rotator_pq at each corner from the CI sign-off run (schematic blocks,
+extracted array). DNL, INL, spread and duty-cycle error are those of the
+rotator on bench clocks within 0.02 LSB and 0.3 degree.
+
+.. include:: pq_table.rst
+
+The generator draws 5.78 mA at typ from its own supply (quadrature_current,
+at most 6 mA), and its line takes 49 uA more in the bias. rotator_pq draws
+14.8 mA at typ in its sweep, 15.4 mA with the logic's 0.58 mA from the rotate
+bench; the specification's 10 mA row is the rotator's, which draws 9.71 mA.
+With pd asserted at fast, rotator_pq draws 4.67 uA against 5 uA, about
+0.23 uA more than the rotator alone.
+
+14 Views
 ========
 
 The macro is delivered as the views below.
@@ -415,8 +499,12 @@ Analog blocks, SPICE          spice/rotator_reference.spice,                hand
                               spice/rotator_bias.spice,
                               spice/rotator_input_buffer.spice,
                               spice/rotator_array.spice,
-                              spice/rotator_output_buffer.spice
+                              spice/rotator_output_buffer.spice,
+                              spice/rotator_duty_loop.spice,
+                              spice/rotator_quadrature.spice
 Core and macro, SPICE         spice/rotator.spice (rotator_core, rotator)   hand-written
+rotator_pq, SPICE             spice/rotator_pq.spice (rotator_pq_core,      hand-written
+                              rotator_pq)
 Array layout                  layout/rotator_array.tcl                      hand-written Magic Tcl on the
                                                                             kit's device generators
 Array GDS                     build/layout/rotator_array.gds                ``make layout``

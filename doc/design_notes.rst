@@ -183,9 +183,6 @@ every 1.4 ns, and rotate starts its ramp 45 ns after release (section 11).
    * - reference and bias_loop
      - 1 min
      - under 0.5 min together
-   * - sweep of the array's own configuration
-     - 5 min
-     - as sweep (the same deck)
    * - model (array run, fit, model run)
      - 10 min
      - 1.6 to 2.0 min (slow 1.5 to 1.9, fast 1.2 to 1.3)
@@ -195,6 +192,31 @@ every 1.4 ns, and rotate starts its ramp 45 ns after release (section 11).
    * - logic, reset and flow together
      - 10 min
      - about 2.5 min (flow 2.3 min on 2 threads)
+   * - quadrature, one clock frequency (trapezoidal at 5 ps, 20 ns settle)
+     - 2 min for the three frequencies
+     - 54 s a frequency, 2.7 min for the three
+   * - sweep_pq (trapezoidal at 5 ps)
+     - 5 min
+     - 2.3 min
+   * - wake_pq
+     - 5 min
+     - about 4.5 min (as wake)
+   * - powerdown_pq
+     - 5 min
+     - about 1 min (at fast)
+   * - array_weights, the array's own configuration
+     - 1 min
+     - 19 s (fast) to 61 s (slow), extraction included
+
+The quadrature bench misses its 2 minute budget for the three frequencies,
+because the generator's couplings need a 20 ns settle and its amplitude
+needs trapezoidal integration at 5 ps (section 17). The whole ``.ci/run``
+with the generator, rotator_pq's benches and the array's AC bench took
+27.9 minutes of wall time (1672 s) on 8 cores on a clean clone, and 134.5
+minutes of user and 0.6 minutes of system time, against 30 and 150
+(``time bash .ci/run``, alone on the machine, with 1051 s for the rows of
+signoff/rotator.toml, 522 s for its six faults and 73 s for the array's
+configuration).
 
 The rotate bench misses its 6 minute budget, at about 8.3 minutes on an idle
 machine (estimated from the time points saved, since the runs that measured
@@ -922,6 +944,17 @@ Each failure below was met on the way, with its cause and the fix.
     0.59 LSB of DNL at the step from code 0 and 7.6 degrees of duty-cycle
     error at code 0 (typ). The sweep of rotator_pq starts its codes 20 ns
     after the clock.
+78. With its codes 20 ns after the clock, the sweep of rotator_pq still
+    read 3.8 to 12 degrees of duty-cycle error, which faster output
+    couplings did not cure. It was gear integration at 10 ps, whose error
+    piles up in the chain's couplings at the same clock phase every code.
+    The sweep of rotator_pq and the quadrature bench run trapezoidal at
+    5 ps (section 17).
+79. After pd release the falling drains kick every coupled stage gate down
+    by about 0.3 V, and gbias, one replica unit of 49 uA, recharged the
+    sixteen gates through 10 kohm in about 40 ns at slow, so output_wake_pq
+    read 38 ns. gbias is now four replica units and is held at vdd until
+    the line's start-up kick has ended: 13.6 ns.
 
 13 Model and tracking loop
 ==========================
@@ -1282,9 +1315,24 @@ The items below were found and are left open.
 - The output buffer does not limit: 0.07 to 0.12 V at the weakest code
   against 0.2 V, and 0.05 V at ss, 1.08 V, 105 C (sections 9 and 16). A
   folded array with less summing-node capacitance is the most promising way.
-- The duty-cycle loop holds every corner within 0.7 degrees, but sample 1 of
-  the 16 at slow keeps 4.6 degrees (section 16). More loop gain or a sense
+- The duty-cycle loop holds every corner within 0.7 degrees. The 16 samples
+  at slow drawn since the generator's line was added keep at most 3.24
+  degrees, but the earlier draw had one sample at 4.6 degrees, as had 1 of
+  64 (section 16), so the margin rests on the draw. More loop gain or a sense
   amplifier of lower offset is the next step.
+- The quadrature generator's amplitude spreads over 221 to 423 mV
+  peak-to-peak against 267 to 337 mV, out of reach within its 6 mA
+  (section 17).
+- After pd release at slow the generator's output common mode comes within
+  10 mV only after about 33 ns, because cmref (800 ohm, 98 uA) returns the
+  charge that the outputs pick up at release with a time constant near
+  10 ns. The rotator's rows do not see it, and a stiffer cmref needs about
+  0.3 mA that the budget does not have.
+- Gear integration at 10 ps damps a 5 GHz chain: it took 8% off the
+  generator's output amplitude and left a few mV of offset in its couplings.
+  The rotator's own sweep keeps gear at 10 ps, which section 11 checked
+  against 5 ps on the first cut; its summing-node amplitudes may read a few
+  percent low, which the spread, a ratio, does not see.
 - The duty-cycle loop settles 26 to 37 ns after release, within the
   specification's 50 ns wake but not within the 20 ns that the plan asked
   for, because the bias lines take 17 to 25 ns to come within 1%.
@@ -1673,6 +1721,21 @@ but the duty-cycle error of 15 of the 16 samples passes 3.6 degrees.
 
 The planted fault quadrature_stage2_wrong_phase ties xc2ip, the second
 stage's capacitor into the I-positive node, to the I-negative node of the
-first stage in place of the Q-positive one. At typ and 5 GHz the scratch deck
-read -2.33 and -1.90 degrees on the two edges and 0.34 dB of imbalance
-against 0.16 and 0.43 degrees without it.
+first stage in place of the Q-positive one. In the CI sign-off run's faults
+check it read -2.10 and -2.25 degrees on the two edges at typ and 5 GHz and
+-3.87 and -3.88 at fast and 4.5 GHz (0.69 dB of imbalance), against 0.39
+and 0.20 degrees without it, and quadrature_error failed at 7 of the 9
+points; at slow, 5.0 and 5.5 GHz it stayed within 0.6 degrees.
+
+The sweep of rotator_pq gives the rotator's own figures within 0.02 LSB and
+0.3 degrees at every corner (datasheet, section 13): the generator's
+quadrature error of 0.4 degrees and its amplitude of 271 to 342 mV at
+5 GHz move neither DNL nor the duty-cycle error. rotator_pq wakes in 13.6 ns
+at slow to 90% of its output (9.8 ns for the rotator alone), with its phase
+0.14 LSB from the settled one at 50 ns.
+
+The generator's line adds four PMOS devices to the bias. The mismatch run's
+fixed seeds then fall on the devices in another order, so the 16 samples at
+slow are new draws: duty_error_mismatch, 4.61 degrees in sample 1 before,
+gives 3.24 degrees at worst (sample 8), and dnl_mismatch 0.388 LSB
+(sample 15) against 0.382. No circuit of the rotator changed.

@@ -51,10 +51,10 @@ supply sensitivity and jitter estimate, and doc/design_notes.rst records how the
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB, every corner, extracted array | 0.345 LSB | slow (typ 0.307, fast 0.304) | extracted array | met, 0.155 LSB margin |
+| dnl | at most 0.5 LSB, every corner, extracted array | 0.345 LSB | slow (typ 0.307, fast 0.294) | extracted array | met, 0.155 LSB margin |
 | inl | at most 1 LSB, every corner | 0.196 LSB | slow | extracted array | met, 0.804 LSB margin |
 | amplitude_spread | at most 1 dB, every corner | 0.700 dB | slow (typ 0.695, fast 0.691) | extracted array | met, 0.300 dB margin |
-| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.382 LSB | slow, sample 9 | extracted array | met, 0.118 LSB margin |
+| dnl_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.388 LSB | slow, sample 15 | extracted array | met, 0.112 LSB margin |
 | dnl_stretch | at most 0.25 LSB, typ (stretch) | 0.307 LSB | typ | extracted array | missed (stretch, gates nothing) |
 | rotation_typical | 32 codes within 1 LSB, typ | 32 | typ | extracted array | met |
 | rotation | 32 codes within 1 LSB, every corner | 32 | every corner | extracted array | met |
@@ -63,41 +63,59 @@ supply sensitivity and jitter estimate, and doc/design_notes.rst records how the
 | wake_amplitude | at least 0.9 of settled, 50 ns after release | 0.9988 | every corner | extracted array | met, 0.099 margin |
 | powerdown_current | at most 5 uA, fast | 4.44 uA | fast | extracted array | met, 0.56 uA margin |
 | reference_startup | at most 20 ns | 5.15 ns | slow (typ 3.71, fast 2.07) | schematic | met, 14.85 ns margin |
-| model_agreement | at most 2 degrees, typ | 0.38 deg | typ (code 14) | model against extracted array, absolute phase | met, 1.62 degree margin |
+| model_agreement | at most 2 degrees, typ | 0.33 deg | typ (code 14) | model against extracted array, absolute phase | met, 1.67 degree margin |
 | logic_bench | no failed check | 0 | one run (RTL, gates, gates with slow and fast delays) | logic netlist | met |
 | logic_reset | no unknown output after pd | 0 | one run | gate netlist in Icarus | met |
 | flow_violations | no routing violation | 0 | one run | routed logic | met |
 | setup_slack_slow, hold_slack_slow | at least 0 ns, 5% derate | 0.060 and 0.453 ns | slow Liberty | routed logic | met |
 | setup_slack_fast, hold_slack_fast | at least 0 ns, 5% derate | 0.697 and 0.159 ns | fast Liberty | routed logic | met |
 
-The project's own rows are below. The array's own configuration (signoff/rotator_array.toml) holds the dnl row on the
-extracted array between the transistor buffers at every corner, with DRC clean, LVS matched and its planted layout
-fault caught. The array measures 124.53 by 38.94 um.
+The project's own rows are below. The array's own configuration (signoff/rotator_array.toml) holds the DNL of the
+extracted array's code weights at 5 GHz by AC analysis between the transistor buffers (0.285 LSB at every corner, row
+weights_dnl), with DRC clean, LVS matched and its planted layout fault caught. The array measures 124.53 by 38.94 um.
 
 | Row | Limit | Figure | Corner of the figure | Source | Status |
 |---|---|---|---|---|---|
 | dnl_falling | at most 0.5 LSB, every corner | 0.347 LSB | slow | extracted array | met, 0.153 LSB margin |
-| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.363 LSB | slow, sample 13 | extracted array | met, 0.137 LSB margin |
+| dnl_falling_mismatch | at most 0.5 LSB in each of 16 samples, slow | 0.374 LSB | slow, sample 4 | extracted array | met, 0.126 LSB margin |
 | output_swing | at least 0.2 V peak differential at the weakest code | 0.069 V | fast (slow 0.116, typ 0.103) | extracted array | unmet, pending |
 | output_swing_hot | as output_swing, ss, 1.08 V, 105 C | 0.051 V | slow at 105 C | extracted array | unmet, pending |
-| output_wake | at most 20 ns from pd release to 90% of the output swing | 10.6 ns | slow (typ 6.2, fast 5.0) | extracted array | met, 9.4 ns margin |
+| output_wake | at most 20 ns from pd release to 90% of the output swing | 9.8 ns | slow (typ 6.4, fast 5.2) | extracted array | met, 10.2 ns margin |
 | duty_error | at most 3.6 degrees, every corner | 0.67 deg | slow (typ 0.32, fast 0.19) | extracted array | met, 2.93 degree margin |
-| duty_error_mismatch | at most 3.6 degrees in each of 16 samples, slow | 4.61 deg | slow, sample 1 (1 of 16 over) | extracted array | unmet, pending |
+| duty_error_mismatch | at most 3.6 degrees in each of 16 samples, slow | 3.24 deg | slow, sample 8 | extracted array | met, 0.36 degree margin |
 | duty_loop_phase_margin | at least 45 degrees, every corner | 52.3 deg | slow (typ 60.7, fast 71.7) | schematic | met, 7.3 degree margin |
-| duty_loop_startup | at most 50 ns from pd release | 31.9 ns | slow (typ 29.1, fast 18.8) | schematic | met, 18.1 ns margin |
+| duty_loop_startup | at most 50 ns from pd release | 32.1 ns | slow (typ 29.3, fast 19.0) | schematic | met, 17.9 ns margin |
 | duty_loop_residue | at most 2 mV left of 15 mV of output offset | 0.94 mV | fast | schematic | met, 1.06 mV margin |
-| bias_phase_margin | at least 45 degrees, every corner | 81.4 deg | typ (slow 83.4, fast 81.5) | bias and its real loads, extracted array | met, 36.4 degree margin |
+| bias_phase_margin | at least 45 degrees, every corner | 81.3 deg | typ (slow 83.4, fast 81.4) | bias and its real loads, extracted array | met, 36.3 degree margin |
 | active_current_logic | at least 0.1 mA, typ | 0.58 mA | typ | schematic (logic) | met |
-| model_dnl | at most 0.5 LSB, every corner | 0.316 LSB | slow (typ 0.307, fast 0.303) | model fitted to the extracted array | met, 0.184 LSB margin |
+| model_dnl | at most 0.5 LSB, every corner | 0.316 LSB | slow (typ 0.309, fast 0.303) | model fitted to the extracted array | met, 0.184 LSB margin |
 | model_inl | at most 1 LSB, every corner | 0.171 LSB | typ | model fitted to the extracted array | met, 0.829 LSB margin |
 | logic_timed_slow, logic_timed_fast | no failed check on the routed netlist with slow and fast delays | 0 | one run | routed logic | met |
 | clock_stop_alone | exactly one cell on code_clk after the flow | 1 | one run | routed logic | met |
+| quadrature_error | at most 1 degree at 4.5, 5.0 and 5.5 GHz, every corner | 0.40 deg | typ, 5.5 GHz (slow 0.31, fast 0.25) | quadrature bench, extracted array in the load | met, 0.60 degree margin |
+| quadrature_imbalance | at most 0.25 dB, same points | 0.0047 dB | slow, 5.5 GHz | quadrature bench | met, 0.245 dB margin |
+| quadrature_amplitude | within 1 dB of 300 mV peak-to-peak, same points | 2.99 dB (423 mV) | slow, 4.5 GHz (221 to 423 mV over the points) | quadrature bench | unmet, out of reach, pending |
+| quadrature_error_mismatch | at most 2 degrees in each of 16 samples, slow, 5 GHz | 1.14 deg | slow, sample 15 | quadrature bench | met, 0.86 degree margin |
+| quadrature_current | at most 6 mA, typ | 5.78 mA | typ | quadrature bench | met, 0.22 mA margin |
+| dnl_pq, dnl_falling_pq | at most 0.5 LSB, every corner | 0.357 and 0.367 LSB | slow | rotator_pq sweep, extracted array | met, 0.133 LSB margin |
+| inl_pq | at most 1 LSB, every corner | 0.204 LSB | slow | rotator_pq sweep | met, 0.796 LSB margin |
+| amplitude_spread_pq | at most 1 dB, every corner | 0.714 dB | typ | rotator_pq sweep | met, 0.286 dB margin |
+| output_swing_pq | at least 0.2 V at the weakest code | 0.070 V | fast (slow 0.140, typ 0.118) | rotator_pq sweep | unmet, pending |
+| duty_error_pq | at most 3.6 degrees, every corner | 0.93 deg | slow (typ 0.13, fast 0.06) | rotator_pq sweep | met, 2.67 degree margin |
+| wake_phase_pq, wake_amplitude_pq | at most 1 LSB and at least 0.9, 50 ns after release | 0.144 LSB and 1.00 | slow | rotator_pq wake, extracted array | met, 0.856 LSB and 0.100 margin |
+| output_wake_pq | at most 20 ns | 13.6 ns | slow (typ 6.6, fast 5.2) | rotator_pq wake | met, 6.4 ns margin |
+| powerdown_current_pq | at most 5 uA, fast | 4.67 uA | fast | rotator_pq, logic as transistors | met, 0.33 uA margin |
 
 The active current is the macro deck's 9.13 mA plus 0.58 mA of the logic run as kit transistors through the same code
 ramp. The output buffer does not reach 0.2 V: its six attempts and the gain table at 5 GHz are in the design notes,
-sections 9 and 16. One of the 16 mismatch samples at slow keeps 4.61 degrees of duty-cycle error (1 of 64 in the
-64-sample run of `make mismatch64`, whose DNL has a mean plus three standard deviations of 0.391 LSB rising and
-0.393 LSB falling). A row marked pending is listed in signoff/pending with its reason, as is the planted fault that
+sections 9 and 16. The 16 mismatch samples at slow are new draws in this run, because the four devices of the
+generator's bias line change the order of the fixed-seed draws, and none keeps more than 3.24 degrees of duty-cycle
+error. The earlier draw had one sample at 4.61 degrees, and 1 of 64 in the 64-sample run of `make mismatch64`, whose
+DNL has a mean plus three standard deviations of 0.391 LSB rising and 0.393 LSB falling. The quadrature generator's
+amplitude at the rotator's pins spreads over 221 to 423 mV against 267 to 337 mV, which three recorded attempts and
+their analysis show out of reach within its 6 mA (design notes, section 17). rotator_pq draws 14.8 mA at typ in its
+sweep (analog core, generator and its line, controls from the bench), 15.4 mA with the logic's 0.58 mA, while the
+10 mA row is the rotator's. A row marked pending is listed in signoff/pending with its reason, as is the planted fault that
 reverses the duty-cycle loop against duty_error: the output then stops crossing zero and the sweep gives no figure,
 which signoff counts as no change from pass to fail, while the same patch fails duty_loop_residue.
 
