@@ -216,7 +216,16 @@ with the generator, rotator_pq's benches and the array's AC bench took
 minutes of user and 0.6 minutes of system time, against 30 and 150
 (``time bash .ci/run``, alone on the machine, with 1051 s for the rows of
 signoff/rotator.toml, 522 s for its six faults and 73 s for the array's
-configuration).
+configuration). A second run of the same benches, whose figures were
+identical, took 38.5 minutes of wall time and 184.8 minutes of user and
+0.9 minutes of system time (1445 s for the rows, 759 s for the faults):
+its sweeps ran as fast as in the first run, but its wake, rotate, model and
+rotator_pq sweep decks took 1.4 to 1.8 times as long (320 against 188 s for
+the wake at slow), so the machine was slower during that run, and the
+budget of 150 minutes holds only on a machine as fast as in the first. The
+quadrature bench's 34 runs (9 corners and frequencies, 16 samples and the
+planted fault's 9) are the largest new share: 29 minutes for the 25 runs of
+its rows in the first run, and about 10 more for the fault.
 
 The rotate bench misses its 6 minute budget, at about 8.3 minutes on an idle
 machine (estimated from the time points saved, since the runs that measured
@@ -1637,6 +1646,15 @@ line current across an rppd, so the pair sources sit near 0.25 V at slow and
 0.45 V at fast whatever the pairs' Vgs. A 1 pF coupling drives each rotator
 clock pin, biased through 2 kohm from cmref, which two units hold 0.1 V
 below vdd through 800 ohm.
+
+Every tail of the first design kept 101 mV or more above vdss at slow
+(scratch operating points). At fast and 4.5 GHz the four stages of the
+second design reach a peak gate-drain voltage of 0.35, 0.38, 0.33 and
+0.23 V against a threshold of about 0.40 V, so every pair stays saturated at
+the swing peak, stage 2 with about 20 mV to spare (scratch transient). The
+final design's stiffer gbias sits 5 mV lower at slow and 6 mV lower at fast
+(operating points), which takes the tails about 4 mV lower at slow and adds
+about 6 mV of saturation margin at fast; neither was simulated again.
 
 The line iquad is a fourth branch of the rotator's bias, four cascoded PMOS
 units of the replica current, which leaves the bias as a current into the

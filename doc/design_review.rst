@@ -634,7 +634,7 @@ its findings.
        with an 80 um pair it passes 0.16 to 0.19, so the chain gave 84 to
        180 mV peak-to-peak at the rotator's gates.
      - blocker
-     - The filter sees only the first stage's small pair through a 300 fF
+     - The filter sees only the first stage's small pair through a 150 fF
        coupling, and the first pair was halved to 8 um, which raised the
        filter's output by 1.7 dB.
      - quadrature_amplitude
@@ -657,15 +657,18 @@ its findings.
      - Every stage is AC-coupled and its gates return to a replica gbias
        that holds the pair sources near 0.25 V at slow and 0.45 V at fast.
      - quadrature rows at fast; the pairs' gate-drain voltage at the swing
-       peak at fast (design notes, section 17)
+       peak at fast in the design notes, section 17
    * - Q5
      - The tails sat 0.24 to 0.32 V up at slow against the 0.35 to 0.41 V
        that vdss, the foot switch and 0.1 V of margin need.
      - major
-     - The replica gbias sets the pair sources; tail units of 4 um by
-       0.25 um on minimum-length foot switches keep 100 mV or more above
-       vdss at slow.
-     - quadrature rows at slow; operating points (design notes, section 17)
+     - The replica gbias sets the pair sources, and tail units of 4 um by
+       0.25 um stand on minimum-length foot switches. The first design's
+       tails kept 101 mV or more above vdss at slow; the stiffer gbias of
+       the final design sits 5 mV lower there, which takes the tails about
+       4 mV lower, not simulated again.
+     - quadrature rows at slow; the tail margins in the design notes,
+       section 17
    * - Q6
      - The plan's benches would take CI to 174 to 180 CPU-minutes against
        150.
