@@ -221,8 +221,11 @@ identical, took 38.5 minutes of wall time and 184.8 minutes of user and
 0.9 minutes of system time (1445 s for the rows, 759 s for the faults):
 its sweeps ran as fast as in the first run, but its wake, rotate, model and
 rotator_pq sweep decks took 1.4 to 1.8 times as long (320 against 188 s for
-the wake at slow), so the machine was slower during that run, and the
-budget of 150 minutes holds only on a machine as fast as in the first. The
+the wake at slow), so the machine was slower during that run. A third run,
+with the same figures again, took 34.2 minutes of wall time and 178.2 and
+0.8 minutes of user and system time, with its decks as slow as in the
+second. The budget of 150 minutes holds only on a machine as fast as in the
+first run. The
 quadrature bench's 34 runs (9 corners and frequencies, 16 samples and the
 planted fault's 9) are the largest new share: 29 minutes for the 25 runs of
 its rows in the first run, and about 10 more for the fault.
