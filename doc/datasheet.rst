@@ -50,8 +50,10 @@ the corners.
 
 The code logic on sg13g2_stdcell registers the code in 5 flip-flops on
 code_clk, decodes it and registers the 16 controls again, so every control
-changes on one clock edge and the array never sees an intermediate code.
-Each control has a driver sized to its load of 1, 2, 3 or 8 tail switches.
+changes on one clock edge. Each control has a driver sized to its load of 1,
+2, 3 or 8 tail switches. The drivers' loads differ, so the controls of one
+change reach the array at slightly different times, and the output phase can
+briefly pass outside the phases of the two codes during a change.
 While pd is asserted, every flip-flop is held in reset at the code-0 pattern
 and the 16 controls are forced low. code_clk is stopped at the pin by one
 NAND gate whose other input is the inverse of pd.

@@ -967,6 +967,13 @@ Each failure below was met on the way, with its cause and the fix.
     sixteen gates through 10 kohm in about 40 ns at slow, so output_wake_pq
     read 38 ns. gbias is now four replica units and is held at vdd until
     the line's start-up kick has ended: 13.6 ns.
+80. The datasheet said that the array never sees an intermediate code,
+    reading it from the register that changes every control on one edge.
+    The drivers' loads of 1 to 8 tail switches make the controls of one
+    change arrive at different times, so the output phase can pass outside
+    the two codes' phases during a change (review, section 8, T1). The
+    datasheet now says so, without a figure, since no bench of the
+    project's own reads the output during a change.
 
 13 Model and tracking loop
 ==========================

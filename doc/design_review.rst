@@ -708,3 +708,48 @@ locked corners and 4.5 to 5.5 GHz; the symmetric network leaves no
 imbalance without mismatch; the gates' common mode recovers within a few mV
 by 50 ns after release; the rotator's input buffers leak no more with their
 gates at vdd in power-down; the iquad branch leaks 3 nA while clamped.
+
+8 Review of the datasheet against the landed macro
+==================================================
+
+The datasheet's function section was read against a run of the macro as
+shipped (code logic and drivers as kit transistors, the array extracted) at
+typ, with 5 GHz I and Q sines of 300 mV peak-to-peak differential from 50 ohm
+a side, 50 fF on each output and the code ramped through all 32 codes at two
+code_clk cycles a code. That run is the review's, not one of the project's
+benches, and its figures below are the review's measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The datasheet said that the array never sees an intermediate code.
+       The controls leave their register on one edge, but their drivers
+       carry 1 to 8 tail switches, and the 16 controls of one change
+       reached the array over 17 to 45 ps. In the clock period of the
+       change from code 24 to 25, which swaps the 8-unit group against the
+       1, 2 and 3-unit groups, the output's rising edge moved 0.92 LSB the
+       wrong way, then 0.57 LSB past the new code's phase, and settled
+       within about four clock periods. The settled phases met every row
+       (DNL 0.29 LSB in that ramp). No row of the specification covers
+       the transient, and the decode is glitch-free as the specification
+       asks.
+     - minor
+     - No circuit change. The datasheet's function section now says that
+       every control changes on one clock edge, that the controls of one
+       change reach the array at slightly different times because the
+       drivers' loads differ, and that the output phase can briefly pass
+       outside the phases of the two codes during a change. It gives no
+       figure for the transient, since no bench of the project's own
+       measures it.
+     - None: the project's benches read the output in settled windows
+       only, so no run of its own shows the transient. logic_bench covers
+       the change of the 16 controls at the register's outputs on one
+       code_clk edge (each control once, no other pattern between), not
+       their arrival at the array.
