@@ -224,9 +224,11 @@ rotator_pq sweep decks took 1.4 to 1.8 times as long (320 against 188 s for
 the wake at slow), so the machine was slower during that run. A third run,
 with the same figures again, took 34.2 minutes of wall time and 178.2 and
 0.8 minutes of user and system time, with its decks as slow as in the
-second. The budget of 150 minutes holds only on a machine as fast as in the
-first run. The
-quadrature bench's 34 runs (9 corners and frequencies, 16 samples and the
+second. A fourth run of the same circuits and benches, after a change to the
+docs only, took 20.3 minutes of wall time and 102.5 and 0.6 minutes of user
+and system time (797 s for the rows, 364 s for the faults). The budget of
+150 minutes holds only on a machine as fast as in the first and fourth
+runs. The quadrature bench's 34 runs (9 corners and frequencies, 16 samples and the
 planted fault's 9) are the largest new share: 29 minutes for the 25 runs of
 its rows in the first run, and about 10 more for the fault.
 
