@@ -228,9 +228,9 @@ second. A fourth run of the same circuits and benches, after a change to the
 docs only, took 20.3 minutes of wall time and 102.5 and 0.6 minutes of user
 and system time (797 s for the rows, 364 s for the faults). The budget of
 150 minutes holds only on a machine as fast as in the first and fourth
-runs. The quadrature bench's 34 runs (9 corners and frequencies, 16 samples and the
-planted fault's 9) are the largest new share: 29 minutes for the 25 runs of
-its rows in the first run, and about 10 more for the fault.
+runs. The quadrature bench's 34 runs (9 corners and frequencies, 16 samples
+and the planted fault's 9) are the largest new share: 29 minutes for the 25
+runs of its rows in the first run, and about 10 more for the fault.
 
 The rotate bench misses its 6 minute budget, at about 8.3 minutes on an idle
 machine (estimated from the time points saved, since the runs that measured
